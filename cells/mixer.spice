@@ -1,0 +1,31 @@
+* LC-folded cascode mixer: transconductor, folding resonators and IF loads
+.include coil.spice
+.subckt mixer VDD VSS INP INN FP FN IFP IFN VB
+
+* input coupling, 1 pF against about 40 fF of gate
+* 10 kohm bias feed: 10 ns with the coupling cap, and 0.3 dB of load on the LNA
+xcinp INP gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcinn INN gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrbp VB gp VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xrbn VB gn VSS sky130_fd_pr__res_high_po w=0.35 l=10
+
+* transconductor
+* 20 copies of the bias cell's xm1 (1.5 um at 48 uA), so gm tracks 1/Rref. At a drain near VDD,
+* DIBL lifts each to about 1.4 mA against the replica's 0.95 mA; L 0.18 still gives the most gain.
+xgmp FP gp VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
+xgmn FN gn VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
+
+* folding resonators to VDD
+* 12 nH at Q 8 gives about 950 ohm of tank loss; the MIM tops up the device and quad capacitance
+xlfp VDD FP coil l=12n q=8
+xlfn VDD FN coil l=12n q=8
+xctp FP VDD sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xctn FN VDD sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* IF loads to VSS
+* one 1 kohm unit a side; the bias cell's Rref is two of the same units
+xrlp IFP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+xrln IFN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+xcfp IFP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcfn IFN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends mixer

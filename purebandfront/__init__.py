@@ -1,0 +1,1 @@
+"""PureBandFront support code: device tables, IF extractors and bench post scripts."""
