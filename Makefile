@@ -13,7 +13,7 @@ tables:
 	$(PYTHON) -m purebandfront.tables tables build/tables
 
 lna-sweep:
-	$(PYTHON) -m purebandfront.lna_sweep tables/lna_width_sweep.csv build/work/lna_sweep
+	$(PYTHON) -m purebandfront.lna_sweep tables/lna_width_sweep.csv build/lna_sweep
 
 corners:
 	for corner in $(CORNERS); do \

@@ -1,0 +1,71 @@
+* Differential inductively degenerated cascode LNA with a gain-stabilized damped load
+.include coil.spice
+.subckt lna VDD VSS RFP RFN OUTP OUTN IB fingers=28
+
+* gate resistance
+* The kit's FET has no gate resistance (rgatemod 0), so the gate poly is drawn as a resistor.
+* With n fingers of width Wf contacted at both ends, Rg = Rsh*Wf/(12*L*n): the poly is
+* Wf = 8 long and 12*L*n wide, about 8 ohm at 28 fingers.
+xrgp RFP gp sky130_fd_pr__res_generic_po w={1.8*fingers} l=8
+xrgn RFN gn sky130_fd_pr__res_generic_po w={1.8*fingers} l=8
+
+* input pair
+* 12.5 uA/um at L 0.15 (gm/ID 12.4, fT 36 GHz at tt), so 28 fingers carry 3.0 mA a side.
+* 8 um fingers keep the device in the kit's widest bin, which ngspice picks from the total width.
+xm1p dp gp sp VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
++ ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
+xm1n dn gn sn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
++ ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
+
+* source degeneration
+xlsp sp VSS coil l=1.5n q=8
+xlsn sn VSS coil l=1.5n q=8
+
+* cascodes
+xm2p OUTP VDD dp VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
++ ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
+xm2n OUTN VDD dn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
++ ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
+
+* damped load
+* Equation 26 of the thesis, Section 3.5, puts the flat point at Rser*Rpar = (w0*L)^2, 4800 ohm^2
+* for 7 nH. We sit at 1760 ohm^2 with Rpar carrying most of the loss, so |Z| rises as about
+* Rsh^0.5 and cancels the fall of Gm, which follows sqrt(wT) and so 1/Rsh under constant-gm
+* bias. |Z| is about 68 ohm at 1575 MHz with a loaded Q near 1, so the MIM corners barely detune it.
+xllp VDD tp coil l=7n q=8
+xlln VDD tn coil l=7n q=8
+
+* Rser, six 101 ohm units a side
+xrsp1 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsp2 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsp3 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsp4 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsp5 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsp6 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn1 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn2 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn3 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn4 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn5 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrsn6 tn OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* Rpar, four 419 ohm units a side
+xrpp1 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpp2 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpp3 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpp4 VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpn1 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpn2 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpn3 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+xrpn4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
+
+* tuning across the pair, 0.52 pF; the mixers' inputs and the cascode drains make up the rest
+xct OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* gate bias
+* One input finger at the bias cell's 100 uA sets the pair's current density. The 31 kohm
+* feeds cost about 0.07 dB of noise figure.
+xmref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbp IB gp VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrbn IB gn VSS sky130_fd_pr__res_high_po w=0.35 l=30
+.ends lna
