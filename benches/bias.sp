@@ -8,13 +8,13 @@ PureBandFront bias: start-up from a supply ramp and from EN, and power-down curr
 .param tlo2=320.667p
 .param edge=31.25p
 
-* supply ramp with EN high, EN low at 10 us and high again at 15 us
+* supply ramp with EN high, EN low at 5 us and high again at 7 us
 vdd vdd 0 pwl(0 0 1u {vdd})
-ven en 0 pwl(0 0 1u {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u {vdd})
+ven en 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
 
 * LO2 runs for 100 ns inside the power-down window, so the buffers' crowbar path is exercised
-vlo2p lo2ps 0 pulse(0 0.6 14.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
-vlo2n lo2ns 0 pulse(0.6 0 14.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
+vlo2p lo2ps 0 pulse(0 0.6 6.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
+vlo2n lo2ns 0 pulse(0.6 0 6.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
 rlo2p lo2ps lo2p 100
 rlo2n lo2ns lo2n 100
 
@@ -37,21 +37,21 @@ vsmon vdd mon 0
 xmon mon vb_mix 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
 
 .save i(vdd) i(vslna) i(vsdiv) i(vsmon)
-.tran 2n 25u 0 2n uic
+.tran 2n 10u 0 2n uic
 
 .control
 run
 let ilna = i(vslna)
 let idiv = i(vsdiv)
 let imix = i(vsmon)
-meas tran lna1 find ilna at=9.9u
-meas tran div1 find idiv at=9.9u
-meas tran mix1 find imix at=9.9u
-meas tran lna2 find ilna at=24.9u
-meas tran div2 find idiv at=24.9u
-meas tran mix2 find imix at=24.9u
-meas tran ipd avg i(vdd) from=14.85u to=14.9u
-meas tran ipd_static avg i(vdd) from=12u to=14.5u
+meas tran lna1 find ilna at=4.9u
+meas tran div1 find idiv at=4.9u
+meas tran mix1 find imix at=4.9u
+meas tran lna2 find ilna at=9.9u
+meas tran div2 find idiv at=9.9u
+meas tran mix2 find imix at=9.9u
+meas tran ipd avg i(vdd) from=6.85u to=6.9u
+meas tran ipd_static avg i(vdd) from=5.5u to=6.7u
 
 let low = min(min(lna1, div1), min(lna2, div2)) / ib_typ
 let high = max(max(lna1, div1), max(lna2, div2)) / ib_typ
@@ -66,14 +66,14 @@ let emix1 = abs(imix / mix1 - 1)
 let elna2 = abs(ilna / lna2 - 1)
 let ediv2 = abs(idiv / div2 - 1)
 let emix2 = abs(imix / mix2 - 1)
-meas tran tl1 when elna1=0.02 cross=LAST from=0 to=9.9u
-meas tran td1 when ediv1=0.02 cross=LAST from=0 to=9.9u
-meas tran tm1 when emix1=0.02 cross=LAST from=0 to=9.9u
-meas tran tl2 when elna2=0.02 cross=LAST from=15u to=24.9u
-meas tran td2 when ediv2=0.02 cross=LAST from=15u to=24.9u
-meas tran tm2 when emix2=0.02 cross=LAST from=15u to=24.9u
+meas tran tl1 when elna1=0.02 cross=LAST from=0 to=4.9u
+meas tran td1 when ediv1=0.02 cross=LAST from=0 to=4.9u
+meas tran tm1 when emix1=0.02 cross=LAST from=0 to=4.9u
+meas tran tl2 when elna2=0.02 cross=LAST from=7u to=9.9u
+meas tran td2 when ediv2=0.02 cross=LAST from=7u to=9.9u
+meas tran tm2 when emix2=0.02 cross=LAST from=7u to=9.9u
 let ramp_us = max(max(tl1, td1), tm1) * 1e6
-let enable_us = (max(max(tl2, td2), tm2) - 15u) * 1e6
+let enable_us = (max(max(tl2, td2), tm2) - 7u) * 1e6
 let startup_us = max(ramp_us, enable_us)
 
 let ipd_ua = -ipd * 1e6

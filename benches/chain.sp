@@ -9,6 +9,8 @@ PureBandFront chain: pin to quadrature IF, tone at 1575.00 MHz
 .param tsettle=60n
 .param tif=63.4921n
 .param tstop={tsettle + 2*tif}
+.csparam tsettle={tsettle}
+.csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -32,15 +34,18 @@ cifi ifip ifin 2p
 rifq ifqp ifqn 10k
 cifq ifqp ifqn 2p
 
-.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vdd) v(xdut.fip) v(xdut.fin)
+* the I latch starts a little off balance, so the divider's phase is defined
+.ic v(xdut.xlo.ip)=1.65 v(xdut.xlo.in)=1.45
+
+.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vdd) v(xdut.fip) v(xdut.fin) v(xdut.rfop) v(xdut.rfon)
 .tran 5p {tstop} 0 5p
 
 .control
 run
-meas tran idd avg i(vdd) from={tsettle} to={tstop}
-meas tran ifcm_i avg v(ifip) from={tsettle} to={tstop}
-meas tran ifcm_q avg v(ifqp) from={tsettle} to={tstop}
-meas tran fold avg v(xdut.fip) from={tsettle} to={tstop}
+meas tran idd avg i(vdd) from=$&tsettle to=$&tstop
+meas tran ifcm_i avg v(ifip) from=$&tsettle to=$&tstop
+meas tran ifcm_q avg v(ifqp) from=$&tsettle to=$&tstop
+meas tran fold avg v(xdut.fip) from=$&tsettle to=$&tstop
 let idd_ma = -idd * 1000
 echo "idd_ma = $&idd_ma"
 echo "if_cm_v = $&ifcm_i"
@@ -49,8 +54,9 @@ echo "fold_dc_v = $&fold"
 let emf = v(emfp) - v(emfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
+let rfo = v(xdut.rfop) - v(xdut.rfon)
 set wr_singlescale
 set wr_vecnames
-wrdata if.txt emf ifi ifq
+wrdata if.txt emf ifi ifq rfo
 .endc
 .end

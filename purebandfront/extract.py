@@ -296,3 +296,31 @@ def worst_corner(results, sense):
         if worst is None or (value < worst[1] if sense == "min" else value > worst[1]):
             worst = (corner, value)
     return worst
+
+
+@dataclass(frozen=True)
+class StageSplit:
+    lna_gain_db: float
+    mixer_gain_db: float
+
+
+def stage_split(record):
+    """LNA and mixer shares of the I gain over the last IF period.
+
+    The record needs an `rfo` column, the LNA's differential output. The LNA share runs from half
+    the source EMF to that output at F_RF, the mixer share from it to the I output at F_IF, so
+    the two add up to the I gain.
+    """
+    if "rfo" not in record:
+        raise ExtractionError("no rfo column for the stage split")
+    time = record["time"]
+    start = time[-1] - T_IF
+    emf = phasor(time, record["emf"], F_RF, start, time[-1])
+    rfo = phasor(time, record["rfo"], F_RF, start, time[-1])
+    ifi = phasor(time, record["ifi"], F_IF, start, time[-1])
+    if abs(rfo) == 0 or abs(emf) == 0:
+        raise ExtractionError("no tone on rfo or emf for the stage split")
+    return StageSplit(
+        lna_gain_db=gain_db(rfo, emf),
+        mixer_gain_db=20 * math.log10(abs(ifi) / abs(rfo)),
+    )

@@ -8,12 +8,12 @@ import os
 import sys
 from pathlib import Path
 
-from .extract import measure_file
+from .extract import COLUMNS, measure, read_wrdata, stage_split
 
 BENCHES = ("chain", "irr")
 
 
-def figures(bench, measurement):
+def figures(bench, measurement, split=None):
     """The (name, value) pairs that a bench prints, in order."""
     iq = [
         ("gain_error_db", measurement.gain_error_db),
@@ -27,6 +27,8 @@ def figures(bench, measurement):
             ("gain_i_db", measurement.gain_i_db),
             ("gain_q_db", measurement.gain_q_db),
             *iq,
+            ("lna_gain_db", split.lna_gain_db),
+            ("mixer_gain_db", split.mixer_gain_db),
         ]
     if bench == "irr":
         return [("irr_db", measurement.irr_db), *iq]
@@ -41,10 +43,11 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise ValueError("SIGNOFF_DIR is not set")
-        lines = [
-            f"{name} = {value:.4f}"
-            for name, value in figures(argv[0], measure_file(Path(folder) / "if.txt"))
-        ]
+        bench = argv[0]
+        columns = COLUMNS + ("rfo",) if bench == "chain" else COLUMNS
+        record = read_wrdata(Path(folder) / "if.txt", columns)
+        split = stage_split(record) if bench == "chain" else None
+        lines = [f"{name} = {value:.4f}" for name, value in figures(bench, measure(record), split)]
     except Exception as error:
         print(f"post: {error}", file=sys.stderr)
         return 2

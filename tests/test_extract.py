@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SETTLE = 30e-9
 EMF = 2e-3
 GAIN_DB = 26.0
+LNA_GAIN_DB = 17.0
 GAIN_ERROR_DB = 0.5
 PHASE_ERROR_DEG = 3.0
 
@@ -88,7 +89,8 @@ def synthetic(
         + 0.01 * np.cos(2 * w_lo * t + 2.1)
         + 1e-3 * np.sin(w_rf * t)
     )
-    return {"time": t, "emf": emf, "ifi": ifi, "ifq": ifq}
+    rfo = 10 ** (LNA_GAIN_DB / 20) * EMF / 2 * np.cos(w_rf * t + 0.9) + 0.02 * np.cos(w_lo * t)
+    return {"time": t, "emf": emf, "ifi": ifi, "ifq": ifq, "rfo": rfo}
 
 
 def write_wrdata(path, record, order=("time", "emf", "ifi", "ifq")):
@@ -107,7 +109,11 @@ def expected_irr_db(gain_error_db, phase_error_deg):
 
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
-    return write_wrdata(tmp_path_factory.mktemp("nominal") / "if.txt", synthetic())
+    return write_wrdata(
+        tmp_path_factory.mktemp("nominal") / "if.txt",
+        synthetic(),
+        order=("time", "emf", "ifi", "ifq", "rfo"),
+    )
 
 
 # reader
@@ -351,11 +357,23 @@ def test_post_chain(nominal):
         "gain_q_db",
         "gain_error_db",
         "phase_error_deg",
+        "lna_gain_db",
+        "mixer_gain_db",
     ]
     values = [value for _, value in figures]
     irr = expected_irr_db(GAIN_ERROR_DB, PHASE_ERROR_DEG)
     gain_q = GAIN_DB + GAIN_ERROR_DB
-    expected = [GAIN_DB, gain_q, irr, GAIN_DB, gain_q, GAIN_ERROR_DB, PHASE_ERROR_DEG]
+    expected = [
+        GAIN_DB,
+        gain_q,
+        irr,
+        GAIN_DB,
+        gain_q,
+        GAIN_ERROR_DB,
+        PHASE_ERROR_DEG,
+        LNA_GAIN_DB,
+        GAIN_DB - LNA_GAIN_DB,
+    ]
     assert values == pytest.approx(expected, abs=0.02)
 
 
@@ -366,6 +384,14 @@ def test_post_irr(nominal):
     assert [name for name, _ in figures] == ["irr_db", "gain_error_db", "phase_error_deg"]
     irr = expected_irr_db(GAIN_ERROR_DB, PHASE_ERROR_DEG)
     assert [value for _, value in figures] == pytest.approx([irr, GAIN_ERROR_DB, PHASE_ERROR_DEG], abs=0.02)
+
+
+def test_post_chain_needs_the_lna_output(tmp_path):
+    write_wrdata(tmp_path / "if.txt", synthetic())
+    result = run_post("chain", tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "rfo" in result.stderr
 
 
 @pytest.mark.parametrize("case", ["missing-file", "no-signoff-dir", "garbled", "bad-bench"])

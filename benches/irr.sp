@@ -1,0 +1,84 @@
+PureBandFront irr: LO chain and both mixers, image rejection at 1575.00 MHz
+
+* LNA output impedance per side (lna bench, lna_rout_ohm at tt), and the tone's differential EMF
+.param rlna=69
+.param vemf=20m
+.param tlo2={1/3118.5e6}
+.param edge=31.25p
+
+* settling, six times the mixers' 10 ns input coupling, then exactly two IF periods
+.param tsettle=60n
+.param tif={1/15.75e6}
+.param tstop={tsettle + 2*tif}
+.csparam tsettle={tsettle}
+.csparam tstop={tstop}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* RF from the LNA's output impedance
+vemfp emfp 0 sin(0 {vemf/2} 1575e6)
+vemfn emfn 0 sin(0 {-vemf/2} 1575e6)
+rsp emfp rfp {rlna}
+rsn emfn rfn {rlna}
+
+* LO2: square wave, 0.6 V per side, 25 ps 10-90 % edges, from 100 ohm a side
+vlo2p lo2ps 0 pulse(0 0.6 0 {edge} {edge} {tlo2/2 - edge} {tlo2})
+vlo2n lo2ns 0 pulse(0.6 0 0 {edge} {edge} {tlo2/2 - edge} {tlo2})
+rlo2p lo2ps lo2p 100
+rlo2n lo2ns lo2n 100
+
+* ammeters: LO core supply and the quads' output currents
+vslo vdd vddlo 0
+vsip ifip_q ifip 0
+vsin ifin_q ifin 0
+vsqp ifqp_q ifqp 0
+vsqn ifqn_q ifqn 0
+
+xbias vdd 0 en ib_lna vb_mix ib_div bias
+xmixi vdd 0 rfp rfn fip fin ifip ifin vb_mix mixer
+xmixq vdd 0 rfp rfn fqp fqn ifqp ifqn vb_mix mixer
+xlo vddlo 0 en lo2p lo2n ib_div fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_core
+
+* the LNA's bias output, loaded by its own reference
+xlnaref ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* IF loads
+rifi ifip ifin 10k
+cifi ifip ifin 2p
+rifq ifqp ifqn 10k
+cifq ifqp ifqn 2p
+
+* the I latch starts a little off balance, so the divider's phase is defined
+.ic v(xlo.ip)=1.65 v(xlo.in)=1.45
+
+.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vslo) i(vsip) i(vsin) i(vsqp) i(vsqn)
+.save @m.xlo.xdiv.xi.xtail.msky130_fd_pr__nfet_01v8[id] @m.xlo.xdiv.xq.xtail.msky130_fd_pr__nfet_01v8[id]
+.tran 5p {tstop} {tsettle} 5p
+
+.control
+run
+
+* supply currents, averaged over the measured periods
+let idiv = @m.xlo.xdiv.xi.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xlo.xdiv.xq.xtail.msky130_fd_pr__nfet_01v8[id]
+let iquad = i(vsip) + i(vsin) + i(vsqp) + i(vsqn)
+let ilo = i(vslo)
+let span = tstop - tsettle
+let qdiv = integ(idiv)
+let qlo = integ(ilo)
+let qquad = integ(iquad)
+let idiv_ma = qdiv[length(qdiv) - 1] / span * 1000
+let ibuf_ma = (qlo[length(qlo) - 1] - qdiv[length(qdiv) - 1]) / span * 1000
+let iquad_ma = qquad[length(qquad) - 1] / span * 1000
+echo "idiv_ma = $&idiv_ma"
+echo "ibuf_ma = $&ibuf_ma"
+echo "iquad_ma = $&iquad_ma"
+
+let emf = v(emfp) - v(emfn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+set wr_singlescale
+set wr_vecnames
+wrdata if.txt emf ifi ifq
+.endc
+.end
