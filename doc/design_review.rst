@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit was drawn, by reading and
-hand calculation. A second reading of the plan added R10 and R11. Each row gives the failing
+hand calculation. A second reading of the plan added R10 and R11, and R12 came from the first
+circuit. Each row gives the failing
 case, its severity, what we did about it and the test or run that now covers it.
 
 .. list-table::
@@ -82,7 +83,7 @@ case, its severity, what we did about it and the test or run that now covers it.
      - The interface table offered PMOS inputs on IF outputs that sit at VDD, where a PMOS pair
        is off.
      - medium
-     - With the saturated quads the IF outputs sit near 0.4 to 0.5 V, so the README's
+     - With the saturated quads the IF outputs sit at 0.34 to 0.48 V, so the README's
        interface table now states that common mode and asks the next stage for PMOS inputs or
        AC coupling (an NMOS pair would be off there).
      - own row ``if_common_mode`` on the chain bench's ``if_cm_v``
@@ -93,3 +94,13 @@ case, its severity, what we did about it and the test or run that now covers it.
      - Confirmed in an exploratory run (below). The saturated-switch quad was taken from the
        start.
      - ``conv_gain_tt``; own row ``mixer_gain`` is not built yet (pending)
+   * - R12
+     - The plan has no feedback amplifier, but a diode replica cannot hold the quads' low gate
+       level: the drivers dump about 1.6 mA of gate charge into VLOW, which a diode can only
+       source into. The rail would drift up and the switches starve.
+     - high
+     - A shunt NMOS on VLOW, steered by a current loop that holds the replica PMOS at its
+       design current, on 40 pF of MIM. Exploratory loop-break .ac runs over the four corners,
+       IB_DIV from 60 to 150 uA and 1.2 to 2.2 mA of gate charge gave a loop gain of 19 to 45,
+       crossover at 160 to 450 MHz and 70 to 84 degrees of phase margin.
+     - not yet in CI: pending ``vlow_loop_stability``; the irr and chain benches run through it

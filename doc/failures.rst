@@ -24,3 +24,79 @@ The transconductors are 20 copies of the bias cell's diode device, which carries
 at a drain of 0.9 V and the transconductor near VDD, and DIBL at L 0.18 um is strong. Longer
 devices (0.25 and 0.35 um) drew more current through the reference and gave 1 to 2.3 dB less
 gain, so L 0.18 um was kept and the current budget carries 1.4 mA a device.
+
+Noise figure read high with the source resistors at 290 K
+---------------------------------------------------------
+
+The lna bench first gave its source resistors ``temp=16.85``. In .noise, ngspice 45 added the
+nominal temperature to that figure, so the resistors made noise at about 317 K and the noise
+figure read 0.24 dB high. The board model now has plain resistors, and the bench sets their
+``dtemp`` from the run's temperature before .noise. An ideal noiseless amplifier then reads
+0.000 dB at -40, 27 and 125 C.
+
+.noise saved nothing
+--------------------
+
+``.noise`` stopped with "no data saved" until the save list named ``inoise_spectrum`` and
+``onoise_spectrum``. The spectra then land in a plot named noise2, so the bench reads the current
+plot rather than a fixed name.
+
+LNA over its current budget
+---------------------------
+
+Thirty input fingers drew 6.46 mA against 6.0 mA, because the input devices sit at 0.93 V
+drain to source and their one-finger reference at 0.77 V. Twenty-eight fingers draw 6.06 mA.
+
+LNA tank tuned above the band
+-----------------------------
+
+The first load resonated near 2 GHz (+j10 ohm at 1575 MHz). The tuning MIM went from 14 by 14 to
+16 by 16 um.
+
+Multi-finger devices binned by total width
+------------------------------------------
+
+ngspice picks the kit transistor's bin from the total width, so a 100 um device of 20 fingers
+gave 7 % more gm than twenty separate 5 um devices. The LNA uses 8 um fingers, which fall in
+the widest bin either way.
+
+Quad gates never reached VLOW
+-----------------------------
+
+The last buffer stage's NMOS returns to VLOW, so its gate drive is only VDD less VLOW, about
+0.95 V. With its body at VSS the body effect raised its threshold by about 0.2 V and the quad
+gates stopped well above VLOW. The NMOS now sits in a deep n-well with its body at VLOW, and is
+64 um wide.
+
+A diode replica cannot hold VLOW
+--------------------------------
+
+The gate drivers dump about 1.6 mA of gate charge into VLOW, and a diode-connected PMOS can only
+source current into it. VLOW now has a shunt NMOS steered by a current loop (xmon, xsa, xsb, xz)
+that holds the replica's current, on 40 pF of MIM. See the design review, R12.
+
+Divider stalled at low tail current
+-----------------------------------
+
+With its first loads and pairs the divider stopped at an IB_DIV of about 80 uA, and one tt
+mismatch sample reached 67 uA. The latches now have 600 ohm loads and 20 um data and 12 um
+cross-coupled pairs, and run down to 60 uA at tt, ss_hot and ff_cold and to 75 uA at ss_cold.
+
+LO chain stalled at ss_cold
+---------------------------
+
+The second buffer stage tripped about 70 mV below the self-biased first stage's bias point, and
+at 1.62 V and -40 C the chain stopped. The second stage is now a scaled copy of the first, its
+series NMOS included.
+
+Three buffer stages gave a sinusoidal gate drive
+------------------------------------------------
+
+A three-stage chain left the quad gates with a sinusoidal swing and only 0.1 V of IF DC. Five
+stages, tapered about 2 a stage, give square gate drive.
+
+Switch current under the replica ratio
+--------------------------------------
+
+The switch current came out about 25 % under the replica ratio, because the folding node sits
+about 25 mV below VDD (the coil's series loss). The replica current was raised to suit.
