@@ -91,9 +91,11 @@ case, its severity, what we did about it and the test or run that now covers it.
      - Triode quads let the folding capacitance load the IF outputs through the LO harmonics,
        and a trigger on the current split never fires because that loading raises it.
      - high
-     - Confirmed in an exploratory run (below). The saturated-switch quad was taken from the
-       start.
-     - ``conv_gain_tt``; own row ``mixer_gain`` is not built yet (pending)
+     - Confirmed in an exploratory run: 9.4 dB with triode switches against 14.6 dB with
+       saturated ones (Design failures, "Triode quads lose the mixer gain"). The
+       saturated-switch quad was taken from the start.
+     - ``conv_gain_tt``; own row ``mixer_gain`` (chain bench, LNA output to I output, at least
+       9.5 dB at every corner)
    * - R12
      - The plan has no feedback amplifier, but a diode replica cannot hold the quads' low gate
        level: the drivers dump about 1.6 mA of gate charge into VLOW, which a diode can only
