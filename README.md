@@ -29,8 +29,8 @@ the flat point of its Equation 26 so that the load rises as Rsh^0.5 and cancels 
 
 The quads are saturated switches. Their gates swing from VDD down to VLOW, a rail that a PMOS
 replica of the switch sets, so each on switch carries about 0.5 mA into its IF load at VSS. A
-triode quad with loads to VDD lost about 5 dB of mixer gain to the folding capacitance (see
-doc/failures.rst). At tt the quad takes 0.82 of the transconductor's RF current and the folding
+triode quad with loads to VDD lost about 5 dB of mixer gain to the folding capacitance (Design
+failures, "Triode quads lose the mixer gain"). At tt the quad takes 0.82 of the transconductor's RF current and the folding
 tank the rest; that split (eta) was read from the device currents over one IF period, in a copy
 of the chain bench that saves them.
 
