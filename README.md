@@ -74,8 +74,8 @@ make typ                  # the whole chain at tt, with its results
 make test                 # extractor tests, then signoff run on every configuration in signoff/
 ```
 
-`bash .ci/run` does what CI does: it installs the Python packages into build/venv and runs
-`make test`. Longer runs are make targets: `make corners` (chain, lna and bias at every corner),
+Both make a Python venv in build/venv with numpy, scipy and pytest on their first run.
+`bash .ci/run` does what CI does: it checks for the tools and runs `make test`. Longer runs are make targets: `make corners` (chain, lna and bias at every corner),
 `make mismatch` (irr with 20 samples at tt and ss_hot), `make tables` (the gm/ID and
 inverter-delay tables in tables/) and `make lna-sweep` (the LNA input-width sweep).
 
