@@ -1,22 +1,18 @@
 PureBandFront bias: start-up from a supply ramp and from EN, and power-down current
 .include ../cells/purebandfront.spice
+.include stimulus.spice
 
 * Typical design values of the bias currents; a figure is printed only when every final
 * current lies within 0.5 to 2 times its own, so a dead reference never passes.
 .csparam ib_typ=100u
 .csparam imix_typ=1.4m
-.param tlo2=320.667p
-.param edge=31.25p
 
 * supply ramp with EN high, EN low at 5 us and high again at 7 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 ven en 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
 
 * LO2 runs for 100 ns inside the power-down window, so the buffers' crowbar path is exercised
-vlo2p lo2ps 0 pulse(0 0.6 6.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
-vlo2n lo2ns 0 pulse(0.6 0 6.8u {edge} {edge} {tlo2/2 - edge} {tlo2} 312)
-rlo2p lo2ps lo2p 100
-rlo2n lo2ns lo2n 100
+xlo2 lo2p lo2n lo2_source start=6.8u cycles=312
 
 * the top level, with ammeters in the bias lines
 xbias vdd 0 en ib_lna vb_mix ib_div bias
@@ -29,8 +25,8 @@ xlo vdd 0 en lo2p lo2n ib_div_s fip fin fqp fqn ifip ifin ifqp ifqn lo_core
 
 * pins held at one DC level by the board's floating inductor
 lmatch rfp rfn 7n
-rifi ifip ifin 10k
-rifq ifqp ifqn 10k
+xloadi ifip ifin if_load
+xloadq ifqp ifqn if_load
 
 * VB_MIX read as a current: a copy of one mixer transconductor on the shared line
 vsmon vdd mon 0

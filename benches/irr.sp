@@ -1,17 +1,9 @@
 PureBandFront irr: LO chain and both mixers, image rejection at 1575.00 MHz
+.include stimulus.spice
 
 * LNA output impedance per side (lna bench, lna_rout_ohm at tt), and the tone's differential EMF
 .param rlna=69
 .param vemf=20m
-.param tlo2={1/3118.5e6}
-.param edge=31.25p
-
-* settling, six times the mixers' 10 ns input coupling, then exactly two IF periods
-.param tsettle=60n
-.param tif={1/15.75e6}
-.param tstop={tsettle + 2*tif}
-.csparam tsettle={tsettle}
-.csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -22,11 +14,7 @@ vemfn emfn 0 sin(0 {-vemf/2} 1575e6)
 rsp emfp rfp {rlna}
 rsn emfn rfn {rlna}
 
-* LO2: square wave, 0.6 V per side, 25 ps 10-90 % edges, from 100 ohm a side
-vlo2p lo2ps 0 pulse(0 0.6 0 {edge} {edge} {tlo2/2 - edge} {tlo2})
-vlo2n lo2ns 0 pulse(0.6 0 0 {edge} {edge} {tlo2/2 - edge} {tlo2})
-rlo2p lo2ps lo2p 100
-rlo2n lo2ns lo2n 100
+xlo2 lo2p lo2n lo2_source
 
 * ammeters: LO core supply and the quads' output currents
 vslo vdd vddlo 0
@@ -43,11 +31,8 @@ xlo vddlo 0 en lo2p lo2n ib_div fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_c
 * the LNA's bias output, loaded by its own reference
 xlnaref ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* IF loads
-rifi ifip ifin 10k
-cifi ifip ifin 2p
-rifq ifqp ifqn 10k
-cifq ifqp ifqn 2p
+xloadi ifip ifin if_load
+xloadq ifqp ifqn if_load
 
 * the I latch starts a little off balance, so the divider's phase is defined
 .ic v(xlo.ip)=1.65 v(xlo.in)=1.45
