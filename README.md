@@ -96,7 +96,7 @@ With EN high the Q output leads the I output by 90 degrees for RF above the LO.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, lna, mixer, lo_core (divider, latch, lobuf, quad), coil, and the top level purebandfront |
-| benches/ | ngspice decks chain, lna, irr and bias, and the board model |
+| benches/ | ngspice decks chain, lna, irr and bias, the board model, and the stimulus they share (frequency plan, LO2 source, IF load) |
 | purebandfront/ | the IF extractors, the post script, the table generators and the LNA sweep |
 | tables/ | generated device tables, each naming its generator |
 | signoff/ | the configuration, the locked limits and the pending list |
