@@ -16,8 +16,10 @@ rsn emfn rfn {rlna}
 
 xlo2 lo2p lo2n lo2_source
 
-* ammeters: LO core supply and the quads' output currents
+* ammeters: divider, buffers, LO bias and the quads' output currents
+vsdiv vdd vdddiv 0
 vslo vdd vddlo 0
+vslob vdd vddlob 0
 vsip ifip_q ifip 0
 vsin ifin_q ifin 0
 vsqp ifqp_q ifqp 0
@@ -26,7 +28,8 @@ vsqn ifqn_q ifqn 0
 xbias vdd 0 en ib_lna vb_mix ib_div bias
 xmixi vdd 0 rfp rfn fip fin ifip ifin vb_mix mixer
 xmixq vdd 0 rfp rfn fqp fqn ifqp ifqn vb_mix mixer
-xlo vddlo 0 en lo2p lo2n ib_div fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_core
+xlobias vddlob 0 en ib_div vck vlow lo_bias
+xlo vddlo vdddiv 0 en lo2p lo2n ib_div vck vlow fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_core
 
 * the LNA's bias output, loaded by its own reference
 xlnaref ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,26 +40,25 @@ xloadq ifqp ifqn if_load
 * the I latch starts a little off balance, so the divider's phase is defined
 .ic v(xlo.ip)=1.65 v(xlo.in)=1.45
 
-.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vslo) i(vsip) i(vsin) i(vsqp) i(vsqn)
-.save @m.xlo.xdiv.xi.xtail.msky130_fd_pr__nfet_01v8[id] @m.xlo.xdiv.xq.xtail.msky130_fd_pr__nfet_01v8[id]
+.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) i(vsdiv) i(vslo) i(vslob) i(vsip) i(vsin) i(vsqp) i(vsqn)
 .tran 5p {tstop} {tsettle} 5p
 
 .control
 run
 
 * supply currents, averaged over the measured periods
-let idiv = @m.xlo.xdiv.xi.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xlo.xdiv.xq.xtail.msky130_fd_pr__nfet_01v8[id]
-let iquad = i(vsip) + i(vsin) + i(vsqp) + i(vsqn)
-let ilo = i(vslo)
 let span = tstop - tsettle
-let qdiv = integ(idiv)
-let qlo = integ(ilo)
-let qquad = integ(iquad)
+let qdiv = integ(i(vsdiv))
+let qbuf = integ(i(vslo))
+let qlob = integ(i(vslob))
+let qquad = integ(i(vsip) + i(vsin) + i(vsqp) + i(vsqn))
 let idiv_ma = qdiv[length(qdiv) - 1] / span * 1000
-let ibuf_ma = (qlo[length(qlo) - 1] - qdiv[length(qdiv) - 1]) / span * 1000
+let ibuf_ma = qbuf[length(qbuf) - 1] / span * 1000
+let ilobias_ma = qlob[length(qlob) - 1] / span * 1000
 let iquad_ma = qquad[length(qquad) - 1] / span * 1000
 echo "idiv_ma = $&idiv_ma"
 echo "ibuf_ma = $&ibuf_ma"
+echo "ilobias_ma = $&ilobias_ma"
 echo "iquad_ma = $&iquad_ma"
 
 let emf = v(emfp) - v(emfn)

@@ -1,0 +1,199 @@
+Architecture
+============
+
+PureBandFront takes the GPS L1 signal at the package pin to quadrature I and Q at a 15.75 MHz
+low IF on SKY130 1.8 V devices. A differential inductively degenerated cascode LNA drives two
+LC-folded cascode mixers. Each mixer has an NMOS transconductor, an LC resonator to VDD in place
+of the folding current source, and a PMOS switching quad whose gates swing from VDD down to a
+rail VLOW, so the on switch is saturated and its IF load returns to VSS. A divide-by-two of two
+CML latches makes quadrature from the 3118.5 MHz LO, and inverter chains drive the quad gates.
+This page is the plan for the bias and LO drive as revised after the first circuit. The first
+plan and its review are summed up in the design review (R1 to R19).
+
+Why the first bias failed
+-------------------------
+
+The first bias was one beta multiplier with a 1.5/0.18 um diode and a 6/0.18 um source device,
+and every block took a copy of its current. Run outside CI it failed three ways:
+
+* At ff, 1.62 V, 125 C with low passives the chain gain fell to 20.2 dB (29.3 dB at tt). The
+  short pair is far from square law, so the reference's gm was 0.30 mS there against 0.40 mS at
+  tt, although Rref was lowest. The transconductors sat near VDD while their diode replica sat at
+  0.9 V, and DIBL moved their current ratio from 26.6 to 20.0.
+* A square-law constant-gm current follows 1/(mu Cox R^2), so the one current law cannot also
+  hold the divider's swing I R: a 100 uA design gives about 54 uA at ss_cold and 196 uA at
+  ff_hot.
+* The pair's small area moved every bias current by about 30 % a sigma, so the supply current
+  reached 26.1 mA on one of 16 tt draws and the divider stopped on one ss_cold draw.
+
+Two current laws
+----------------
+
+The bias cell keeps one start-up and one EN, and makes two currents.
+
+``IB_LNA`` and ``VB_MIX`` follow the constant-gm law. Their reference is an NMOS beta multiplier
+with S = 4, devices long enough for square law (L of 2 um or more, at a gm/ID of 6 to 9), the
+source device's body tied to its source in an isolated p-well, so the body effect does not enter
+the gm relation, and Rref made of two IF load units of res_high_po in series. The PMOS mirror
+has L of 1 um and its drains are matched to the reference branch, by a cascode or by equal
+drain voltages. The design aim is that the transconductor's and the LNA input finger's gm times
+Rref stays within 3 % over the five locked corners and the crossings, read from an operating
+point of a bias bench copy of each.
+
+``IB_DIV`` follows a V/R law: a Vgs of an NMOS across a resistor of the latch loads' own poly,
+in a threshold-referenced loop of its own. The threshold falls by about 1 mV/K while the
+overdrive at the constant-gm current rises with temperature, so Vgs moves much less than either.
+We aim at IB_DIV times the latch load within 12 % of its tt value at every corner and crossing,
+and IB_DIV itself within 0.7 to 1.4 times its 100 uA design. This current feeds the divider
+tails, the clock bias, the VLOW replica and the standing current into VLOW. The switch current
+then also goes as V/R, so the IF common mode, which is the switch current times the IF load, holds
+over the poly corners.
+
+Both loops start from the one static start-up circuit, which pulls each core's PMOS gate line
+while its NMOS gate line is dead, and EN low clamps every gate line and every output line
+(``IB_LNA``, ``VB_MIX``, ``IB_DIV``) to its rail. The first circuit's 23 uA at ff_hot with EN low
+came from the output lines floating and the off PMOS leakage being mirrored ten to thirty times.
+
+Every output must hold sigma(I)/I of 3 % or less over mismatch draws. With A_VT about 5 mV um
+for the nfet and gm/ID of 8 in the mirrors, that asks for about 2 um^2 or more for every mirror
+device and at least 20 um^2 for the pair, whose offset divides by I Rref.
+
+Mixer transconductor and its replica
+------------------------------------
+
+Each transconductor gets an NMOS cascode, gate at ``VC_MIX``, so its drain sits at about 0.4 V
+instead of near VDD. The bias cell's replica is a scaled copy of one transconductor with the
+same cascode in a low-voltage cascode mirror, so both drains sit at the same voltage and DIBL
+no longer sets the ratio. Both mixers take the same ``VB_MIX`` and ``VC_MIX``. The mixer cell's
+ports grow by ``VC``. The transconductor stays at L 0.18 um and about 1 mA each.
+
+Quads and the current split
+---------------------------
+
+The RF current splits between the folding tank (Rp about 950 ohm for 12 nH at Q 8) and the on
+switch's 1/gm. With 0.5 mA per switch at a gm/ID of 12 to 14 the switch input is 150 to 170 ohm,
+so eta is 0.85 or more. The switch current comes from ``IB_DIV`` through the VLOW replica,
+whose size sets the ratio, and the switch width is chosen for eta at ss_cold and ff_hot.
+
+LO drive
+--------
+
+The quad gates swing from VDD down to VLOW. At ff, 1.62 V, 125 C the first VLOW sat at 0.88 V and
+left the last buffer NMOS 0.74 V of drive, so the gates fell over about 400 ps of a 641 ps LO
+period. The driver NMOS is sized at ff_hot for a gate fall of at most 60 ps (10 to 90 %), and the
+stage before it is retapered. The divider's swing is set by IB_DIV times the latch load, which
+the V/R law holds, and the latches must divide at ss_cold with IB_DIV 30 % below its design
+value.
+
+VLOW loop
+---------
+
+VLOW is held by a shunt NMOS steered by a current loop that keeps the replica PMOS at its design
+current. The loop's second pole (the shunt's gate node) depended on the drivers' gate charge,
+which vanishes while EN is high and LO2 idle. A standing current of about 0.5 mA from VDD into
+VLOW keeps the shunt conducting whatever the LO does, so the second pole stays put. The loop is a
+feedback amplifier with a locked row: phase margin at least 45 degrees at every corner, from a
+loop-gain .ac at the idle operating point (the vlow bench, which also prints loop gain and
+crossover). A row of the project's own reads the margin again from the overshoot of a small
+current step into VLOW with LO2 running.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - bias
+     - VDD VSS EN IB_LNA VB_MIX VC_MIX IB_DIV
+     - constant-gm core, V/R core, start-up, EN clamps, mixer replica
+   * - lna
+     - VDD VSS RFP RFN OUTP OUTN IB
+     - as before; its reference finger grows to meet the mismatch aim
+   * - mixer
+     - VDD VSS INP INN FP FN IFP IFN VB VC
+     - transconductor with cascode, folding tanks, IF loads
+   * - lo_bias
+     - VDD VSS EN IB_DIV NB VCK VLOW
+     - IB_DIV reference, divider tail bias, clock bias, VLOW regulator with its 40 pF; schematic
+   * - lo_core
+     - VDD VSS EN LO2P LO2N NB VCK VLOW FIP FIN FQP FQN IFIP IFIN IFQP IFQN
+     - divider, four buffer chains, both quads; drawn with gdstk
+
+The VLOW regulator and the clock bias leave lo_core for lo_bias, which stays a schematic, so the
+drawn core holds only the divider, the buffers and the quads. Both are leaf cells in signoff.
+
+Budgets at tt
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - Budget
+   * - LNA
+     - 6.0 mA
+   * - mixer transconductors, four at about 1.0 mA
+     - 4.0 mA
+   * - divider
+     - 2.2 mA
+   * - LO buffers
+     - 5.5 mA
+   * - VLOW loop and standing current
+     - 1.0 mA
+   * - bias, both cores and the replicas
+     - 0.8 mA
+   * - total
+     - 19.5 mA against 25 mA
+
+Gain spread over the five corners, highest less lowest, 3.3 dB planned against 4 dB: the bias
+error on the LNA and the mixer together 0.8 dB (they move the same way at the same corner), the
+LNA's omega_T against its sloped load 0.8 dB, the mixer load's untracked 10 kohm 0.5 dB, current
+split and switching 0.5 dB, tank detuning 0.7 dB.
+
+Image rejection, worst of 20 draws at ss_hot and ss_cold, at least 30 dB: sigma of the phase
+error 0.9 degree or less and of the gain error 0.1 dB or less. The drawn core's own quadrature
+error (lo_quadrature) is held to 0.5 degree, so layout asymmetry leaves the rest.
+
+Benches and rows
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Rows
+   * - chain
+     - whole front end, two IF periods after 60 ns
+     - conv_gain_tt, conv_gain, gain spread, function, supply_current; own rows if_common_mode,
+       mixer_gain, and gain and supply current over 20 draws at tt
+   * - lna
+     - .ac and .noise with the pin model and both mixers as load
+     - lna_nf, s11
+   * - irr
+     - bias, LO chain and both mixers, RF from the LNA's output impedance
+     - image_rejection (20 draws at tt and ss_hot); own row at ss_cold
+   * - bias
+     - supply ramp, EN low and high, from zero
+     - bias_startup, own row powerdown_current
+   * - vlow
+     - loop gain .ac at the idle point; a current step with LO2 running
+     - vlow_stability; own row on the step's margin
+   * - lo (lo_core.toml)
+     - lo_core alone with lo_bias, the mixers' tanks and IF loads as load
+     - lo_quadrature, on the extracted core
+
+The bias bench's start-up window follows the two laws per corner: each final current must lie
+within 0.5 to 2 times its own typical value at that corner, so a dead reference fails.
+
+``make crossings`` runs the shortest bench of each block once at ss 1.98 V -40 C, ss 1.62 V
+-40 C with low passives, ss 125 C with low passives, ff 1.98 V -40 C with high passives, and tt
+with high and with low passives. Results go to doc/crossings.rst.
+
+CPU budget for a whole CI run, at about 34 s a chain run and 33 s an irr run on the schematic:
+chain 25 runs (14 CPU-minutes), irr 60 (33), lna, bias and vlow 5 each (2), lo_core with DRC,
+LVS and five lo runs (6), the start-up and layout faults (2), about 57 CPU-minutes before the
+model, and about 75 once the extracted core slows the transients: 10 to 12 minutes on 8 cores.
