@@ -1,17 +1,18 @@
 # PureBandFront: tables, benches and sign-off
 CONFIG := signoff/purebandfront.toml
-CORNERS := tt ss_hot ff_cold ss_cold
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+CROSSINGS := ss_cold_1v98,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,tt_high_rc,tt_low_rc
 
 # The post scripts that signoff runs call python3, so the project's venv goes first on PATH.
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners mismatch test signoff clean
+.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
 
 # whole chain at the typical corner, with its results table
 typ: $(PYTHON)
@@ -30,10 +31,25 @@ corners: $(PYTHON)
 	  done; \
 	done
 
+# crossings outside the locked corners, once; the page records misses too
+crossings: $(PYTHON)
+	signoff sim benches/crossings.toml bias lna chain --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings; status=$$?; \
+	$(PYTHON) -m purebandfront.report crossings build/crossings benches/crossings.toml \
+	  doc/crossings.rst || exit 1; exit $$status
+
+# 20 draws at tt, 100 at ss_hot and ss_cold; the page records the worst and the sigmas
 mismatch: $(PYTHON)
-	for corner in tt ss_hot; do \
-	  signoff sim $(CONFIG) irr --corner $$corner --samples 20 || exit 1; \
-	done
+	signoff sim $(CONFIG) irr --corner tt --samples 20 --out build/mismatch/tt; \
+	status=$$?; \
+	signoff sim $(CONFIG) irr --corner ss_hot,ss_cold --samples 100 --out build/mismatch/slow \
+	  || status=1; \
+	$(PYTHON) -m purebandfront.mismatch build/mismatch/tt build/mismatch/slow doc/mismatch.rst || exit 1; \
+	exit $$status
+
+# README results table from the last whole run
+readme: $(PYTHON)
+	$(PYTHON) -m purebandfront.report readme build/signoff/purebandfront $(CONFIG)
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +60,13 @@ signoff: $(PYTHON)
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# drawn LO core; the plot needs the klayout module, which the venv does not carry
+layout: $(PYTHON)
+	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/lo_core.gds doc/lo_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,194 @@
+"""Results tables from the spec/values.csv of a signoff run.
+
+    python3 -m purebandfront.report readme RUN_FOLDER CONFIG        rewrites README.md's table
+    python3 -m purebandfront.report crossings RUN_FOLDER CONFIG OUT  writes the crossings page
+
+RUN_FOLDER is the run's out folder (build/signoff/purebandfront for a whole run). The tables
+print what signoff measured and its own status line for each row; nothing is judged here.
+"""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from datetime import datetime, timezone
+from pathlib import Path
+
+README_BEGIN = "<!-- results: begin -->"
+README_END = "<!-- results: end -->"
+FIELDS = ("row", "where", "value", "unit", "netlist")
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_config(path):
+    """Rows and corners of a configuration, its includes first, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such configuration")
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    rows, corners = [], []
+    if "include" in config:
+        rows, corners = read_config(Path(config["include"]))
+    rows += config.get("spec", [])
+    corners += [corner["name"] for corner in config.get("corner", [])]
+    return rows, corners
+
+
+def read_values(path):
+    """{row: {corner: [values]}} and {row: netlist kinds} from a values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} was not written")
+    values = defaultdict(lambda: defaultdict(list))
+    netlists = defaultdict(set)
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != FIELDS:
+            raise ReportError(f"{path}: header {reader.fieldnames} is not {list(FIELDS)}")
+        for number, record in enumerate(reader, 2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: value {record['value']!r} is no number")
+            corner = record["where"].split(" sample ")[0]
+            values[record["row"]][corner].append(value)
+            netlists[record["row"]].add(record["netlist"])
+    if not values:
+        raise ReportError(f"{path} holds no values")
+    return values, netlists
+
+
+def read_status(path):
+    """Status column of table.md by row text (the row's about)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} was not written")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 8:
+            raise ReportError(f"{path}: unparsed line {line!r}")
+        status[cells[0]] = cells[-1]
+    return status
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    if row.get("samples"):
+        text += f", {row['samples']} draws"
+        if row.get("statistic"):
+            text += f" ({row['statistic']})"
+    return text
+
+
+def cell_text(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def table(run, config):
+    """Header and lines of the rows-by-corners table, and the corners shown."""
+    rows, corners = read_config(config)
+    values, netlists = read_values(Path(run) / "spec" / "values.csv")
+    status = read_status(Path(run) / "spec" / "table.md")
+    values = dict(values)
+    shown = [corner for corner in corners
+             if any(corner in values.get(row["name"], {}) for row in rows)]
+    header = ["Row", "Limit", "Unit", *shown, "Netlist", "Status"]
+    lines = []
+    for row in rows:
+        name = row["name"]
+        if name not in values:
+            lines.append([name, limit_text(row), row.get("unit", ""), *[""] * len(shown),
+                          "", status.get(row.get("about", ""), "not run")])
+            continue
+        lines.append([
+            name,
+            limit_text(row),
+            row.get("unit", ""),
+            *[cell_text(values[name].get(corner, [])) for corner in shown],
+            ", ".join(sorted(netlists[name])),
+            status.get(row.get("about", ""), "not in table.md"),
+        ])
+    return header, lines
+
+
+def run_name(run):
+    """The run's commit and time, from git and the values file."""
+    values = Path(run) / "spec" / "values.csv"
+    stamp = datetime.fromtimestamp(values.stat().st_mtime, timezone.utc)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    return f"commit {commit}, {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def markdown(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def rst(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out)
+
+
+def readme(run, config, readme_path="README.md"):
+    text = Path(readme_path).read_text()
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise ReportError(f"{readme_path} must hold {README_BEGIN} and {README_END} once each")
+    header, lines = table(run, config)
+    body = (f"{README_BEGIN}\nGenerated by purebandfront/report.py from `signoff run {config}` "
+            f"({run_name(run)}); do not edit.\n\n{markdown(header, lines)}\n{README_END}")
+    head, rest = text.split(README_BEGIN)
+    _, tail = rest.split(README_END)
+    Path(readme_path).write_text(head + body + tail)
+
+
+def crossings(run, config, out):
+    header, lines = table(run, config)
+    page = ["Crossings", "=========", "",
+            f".. generated by purebandfront/report.py (make crossings) from {run}, {run_name(run)}",
+            "",
+            "Each bench ran once at every crossing with `signoff sim`; the Status column is",
+            "signoff's own line for the worst value over the crossings and the locked corners",
+            "that the run held.", "", rst(header, lines), ""]
+    Path(out).write_text("\n".join(page))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 3 and argv[0] == "readme":
+            readme(argv[1], argv[2])
+        elif len(argv) == 4 and argv[0] == "crossings":
+            crossings(argv[1], argv[2], argv[3])
+        else:
+            raise ReportError("usage: python3 -m purebandfront.report readme RUN CONFIG | "
+                              "crossings RUN CONFIG OUT")
+    except ReportError as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
