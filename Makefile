@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff clean
+.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout layout-plot clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)

@@ -1,0 +1,619 @@
+"""Drawn LO core (lo_core): divider, four LO buffer chains and both switching quads.
+
+Run as `python layout/lo_core.py OUT.gds`; layout/plot.py makes doc/lo_core_layout.png from it.
+"""
+import math
+import os
+import sys
+from contextlib import contextmanager
+
+import gdstk
+
+# device sizes, as in the cells' netlists
+SIZES = """
+divider xccp   cap_mim_m3_1  12.1  12.1
+divider xrbp   res_high_po   0.35  9.8
+latch   xrlp   res_high_po   2.85  4
+latch   xdp    nfet_01v8     20    0.15  1
+latch   xhp    nfet_01v8     12    0.15  1
+latch   xckp   nfet_01v8     16    0.15  2
+latch   xtail  nfet_01v8     80    0.25  8
+lobuf   xcin   cap_mim_m3_1  8.5   8.5
+lobuf   xrfb   res_high_po   0.35  19.1
+lobuf   xp1    pfet_01v8     12    0.15  1
+lobuf   xn1    nfet_01v8     6     0.15  1
+lobuf   xen    nfet_01v8     12    0.15  1
+lobuf   xpark  pfet_01v8     0.5   0.15  1
+lobuf   xp2    pfet_01v8     8     0.15  1
+lobuf   xn2    nfet_01v8     4     0.15  1
+lobuf   xfoot2 nfet_01v8     8     0.15  1
+lobuf   xp3    pfet_01v8     16    0.15  1
+lobuf   xn3    nfet_01v8     8     0.15  1
+lobuf   xp4    pfet_01v8     36    0.15  1
+lobuf   xn4    nfet_01v8     18    0.15  1
+lobuf   xp5    pfet_01v8     32    0.15  2
+lobuf   xn5    nfet_01v8     64    0.15  4
+quad    xpp    pfet_01v8     90    0.18  10
+"""
+SIZE = {}
+for line in SIZES.strip().splitlines():
+    cell, name, model, *figures = line.split()
+    w, l, *nf = (float(f) for f in figures)
+    SIZE[cell, name] = (w, l, int(nf[0]) if nf else 1)
+
+# GDS layers of the kit
+NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
+POLY, LICON, NPC, POLYRES = (66, 20), (66, 44), (95, 20), (66, 13)
+NSDM, PSDM, RPM = (93, 44), (94, 20), (86, 20)
+LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
+M2, VIA2, M3, VIA3, M4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+METALS = [LI, M1, M2, M3, M4]
+CUTS = {M1: MCON, M2: VIA1, M3: VIA2, M4: VIA3}
+WIRE = {LI: 0.17, M1: 0.26, M2: 0.3, M3: 0.4, M4: 0.4}
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Rect:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((snap(x0), snap(x1)))
+        self.y0, self.y1 = sorted((snap(y0), snap(y1)))
+
+    @property
+    def cx(self):
+        return snap((self.x0 + self.x1) / 2)
+
+    @property
+    def cy(self):
+        return snap((self.y0 + self.y1) / 2)
+
+    def __repr__(self):
+        return f"Rect({self.x0}, {self.y0}, {self.x1}, {self.y1})"
+
+
+class Canvas:
+    """Rectangles in um through a stack of mirror-and-shift frames."""
+
+    def __init__(self):
+        self.shapes = []
+        self.labels = []
+        self.frames = [(0.0, 0.0, 1, 1)]
+
+    def pt(self, x, y):
+        ox, oy, sx, sy = self.frames[-1]
+        return snap(ox + sx * x), snap(oy + sy * y)
+
+    @contextmanager
+    def frame(self, dx=0.0, dy=0.0, mirror_x=False, mirror_y=False):
+        ox, oy, sx, sy = self.frames[-1]
+        self.frames.append((ox + sx * dx, oy + sy * dy,
+                            -sx if mirror_x else sx, -sy if mirror_y else sy))
+        try:
+            yield
+        finally:
+            self.frames.pop()
+
+    def glob(self, box):
+        return Rect(*self.pt(box.x0, box.y0), *self.pt(box.x1, box.y1))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = Rect(x0, y0, x1, y1)
+        self.shapes.append((layer, self.glob(box)))
+        return box
+
+    def grect(self, layer, box):
+        return self.rect(layer, box.x0, box.y0, box.x1, box.y1)
+
+    def label(self, text, layer, x, y):
+        self.labels.append((text, TEXT[layer], *self.pt(x, y)))
+
+    def write(self, path, name):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = library.new_cell(name)
+        for (layer, datatype), box in self.shapes:
+            cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1),
+                                     layer=layer, datatype=datatype))
+        for text, (layer, texttype), x, y in self.labels:
+            cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        library.write_gds(path)
+
+
+C = Canvas()
+
+
+# wiring, in the current frame
+
+def wire(layer, points, width=None):
+    width = width or WIRE[layer]
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        C.grect(layer, Rect(min(xa, xb) - half, min(ya, yb) - half,
+                            max(xa, xb) + half, max(ya, yb) + half))
+
+
+PAD = {LI: 0.33, M1: 0.32, M2: 0.37, M3: 0.49, M4: 0.49}
+CUT = {M1: 0.17, M2: 0.15, M3: 0.2, M4: 0.2}
+
+
+def via(x, y, low, high):
+    """Cuts and landing pads from metal low up to metal high at (x, y)."""
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last + 1):
+        half = PAD[METALS[index]] / 2
+        C.grect(METALS[index], Rect(x - half, y - half, x + half, y + half))
+    for index in range(first + 1, last + 1):
+        half = CUT[METALS[index]] / 2
+        C.grect(CUTS[METALS[index]], Rect(x - half, y - half, x + half, y + half))
+
+
+def label(text, layer, box):
+    C.label(text, layer, box.cx, box.cy)
+
+
+# devices, in the current frame
+
+def fingers_of(w, nf, wmax):
+    fingers = nf * math.ceil(w / nf / wmax - 1e-9)
+    return fingers, snap(w / fingers)
+
+
+def contacts(start, stop, size, pitch):
+    """Centres of as many cuts as fit between start and stop, centred."""
+    count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
+    middle = (start + stop) / 2
+    return [snap(middle + (index - (count - 1) / 2) * pitch) for index in range(count)]
+
+
+def mos(kind, x, y, w, l, nf, wmax, drain_at=None):
+    """Multi-finger MOSFET with diffusion bottom-left at (x, y), gates vertical.
+
+    Pins: gate bar (met1) above the diffusion, source bar (met1) below it, drain bar (met2)
+    across the diffusion at drain_at.
+    """
+    fingers, wf = fingers_of(w, nf, wmax)
+    sd = 0.29
+    pitch = l + sd
+    length = fingers * pitch + sd
+    pins = {}
+    C.rect(DIFF, x, y, x + length, y + wf)
+    C.rect(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x + length + 0.125, y + wf + 0.125)
+
+    # gates and their contact bar
+    top = y + wf
+    for index in range(fingers):
+        gx = x + sd + index * pitch
+        C.rect(POLY, gx, y - 0.13, gx + l, top + 0.63)
+    gate_centres = [snap(x + sd + index * pitch + l / 2) for index in range(fingers)]
+    C.rect(POLY, gate_centres[0] - l / 2 - 0.07, top + 0.3, gate_centres[-1] + l / 2 + 0.07, top + 0.63)
+    C.rect(NPC, gate_centres[0] - 0.185, top + 0.28, gate_centres[-1] + 0.185, top + 0.65)
+    for gc in gate_centres:
+        C.rect(LICON, gc - 0.085, top + 0.38, gc + 0.085, top + 0.55)
+        C.rect(MCON, gc - 0.085, top + 0.38, gc + 0.085, top + 0.55)
+    C.rect(LI, gate_centres[0] - 0.165, top + 0.3, gate_centres[-1] + 0.165, top + 0.63)
+    pins["g"] = C.rect(M1, gate_centres[0] - 0.165, top + 0.32, gate_centres[-1] + 0.165, top + 0.61)
+
+    # source and drain stripes
+    licon_y = contacts(y + 0.06, top - 0.06, 0.17, 0.34)
+    li_y0, li_y1 = min(licon_y[0] - 0.165, y + wf / 2 - 0.18), max(licon_y[-1] + 0.165, y + wf / 2 + 0.18)
+    mcon_y = contacts(li_y0, li_y1, 0.17, 0.36)
+    strip_y0, strip_y1 = min(y, mcon_y[0] - 0.145), max(top, mcon_y[-1] + 0.145)
+    drain_y = snap(y + wf / 2 if drain_at is None else y + drain_at)
+    sources, drains = [], []
+    for index in range(fingers + 1):
+        sx = snap(x + index * pitch + sd / 2)
+        for ly in licon_y:
+            C.rect(LICON, sx - 0.085, ly - 0.085, sx + 0.085, ly + 0.085)
+        C.rect(LI, sx - 0.085, li_y0, sx + 0.085, li_y1)
+        for my in mcon_y:
+            C.rect(MCON, sx - 0.085, my - 0.085, sx + 0.085, my + 0.085)
+        if index % 2 == 0:
+            C.rect(M1, sx - 0.13, y - 0.6, sx + 0.13, strip_y1)
+            sources.append(sx)
+        else:
+            C.rect(M1, sx - 0.13, strip_y0, sx + 0.13, strip_y1)
+            C.rect(VIA1, sx - 0.075, drain_y - 0.075, sx + 0.075, drain_y + 0.075)
+            drains.append(sx)
+    pins["s"] = C.rect(M1, sources[0] - 0.13, y - 0.6, sources[-1] + 0.13, y - 0.27)
+    pins["d"] = C.rect(M2, drains[0] - 0.16, drain_y - 0.15, drains[-1] + 0.16, drain_y + 0.15)
+    pins["box"] = Rect(x, y, x + length, y + wf)
+    pins["sources"], pins["drains"], pins["gates"] = sources, drains, gate_centres
+    return pins
+
+
+def mos_size(w, l, nf, wmax):
+    fingers, wf = fingers_of(w, nf, wmax)
+    return snap(fingers * (l + 0.29) + 0.29), wf
+
+
+def res_high_po(x, y, w, l, segments=1, space=1.0):
+    """Poly resistor of high-res poly, drawn as series segments side by side, bodies vertical.
+
+    Returns the two end terminals (met1) and the links between segments are drawn here.
+    """
+    length = snap(l / segments)
+    head = 2.1
+    terminals = []
+    for index in range(segments):
+        sx = snap(x + index * (w + space))
+        C.rect(POLY, sx, y - head, sx + w, y + length + head)
+        C.rect(POLYRES, sx, y, sx + w, y + length)
+        ends = []
+        for low, high in ((y - 2.02, y - 0.02), (y + length + 0.02, y + length + 2.02)):
+            count = max(1, int((w + 0.1) / 0.71))
+            for cx in contacts(sx + w / 2 - count * 0.355, sx + w / 2 + count * 0.355, 0.19, 0.71):
+                C.rect(LICON, cx - 0.095, low, cx + 0.095, high)
+            C.rect(LI, sx, low - 0.06, sx + w, high + 0.06)
+            for cx in contacts(sx + 0.11, sx + w - 0.11, 0.17, 0.36):
+                for cy in contacts(low, high, 0.17, 0.36):
+                    C.rect(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            ends.append(C.rect(M1, sx + 0.05 - (0.04 if w < 0.5 else 0), low - 0.03,
+                               sx + w - 0.05 + (0.04 if w < 0.5 else 0), high + 0.03))
+        terminals.append(ends)
+    x1 = x + segments * w + (segments - 1) * space
+    C.rect(RPM, min(x - 0.2, (x + x1) / 2 - 0.635), y - head - 0.2,
+           max(x1 + 0.2, (x + x1) / 2 + 0.635), y + length + head + 0.2)
+    C.rect(PSDM, x - 0.11, y - head - 0.11, x1 + 0.11, y + length + head + 0.11)
+    C.rect(NPC, x - 0.095, y - head - 0.095, x1 + 0.095, y + length + head + 0.095)
+    # series links alternate between the top and the bottom ends
+    for index in range(segments - 1):
+        end = 1 if index % 2 == 0 else 0
+        a, b = terminals[index][end], terminals[index + 1][end]
+        C.grect(M1, Rect(a.x0, a.y0, b.x1, a.y0 + 0.4) if end == 0 else Rect(a.x0, a.y1 - 0.4, b.x1, a.y1))
+    first = terminals[0][0]
+    last = terminals[-1][1 if segments % 2 else 0]
+    return first, last
+
+
+def res_span(w, l, segments=1, space=1.0):
+    return snap(segments * w + (segments - 1) * space), snap(l / segments + 4.2)
+
+
+def mim(x, y, w, l):
+    """MIM cap on met3 with capm w by l at (x, y). Top plate met4 over it, bottom plate met3."""
+    C.rect(CAPM, x, y, x + w, y + l)
+    top = C.rect(M4, x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    for cx in contacts(x + 0.285, x + w - 0.285, 0.2, 0.4):
+        for cy in contacts(y + 0.285, y + l - 0.285, 0.2, 0.4):
+            C.rect(VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+    bottom = C.rect(M3, x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    return top, bottom
+
+
+def ring(x0, y0, x1, y1, kind, width=0.41, well=True):
+    """Tap ring whose inner edge is the box (x0, y0, x1, y1); returns its met1 sides."""
+    implant = PSDM if kind == "p" else NSDM
+    sides = []
+    boxes = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
+             (x0 - width, y0 - width, x0, y1 + width), (x1, y0 - width, x1 + width, y1 + width)]
+    for bx0, by0, bx1, by1 in boxes:
+        C.rect(TAP, bx0, by0, bx1, by1)
+        C.rect(LI, bx0 + 0.04, by0 + 0.04, bx1 - 0.04, by1 - 0.04)
+        sides.append(C.rect(M1, bx0 + 0.04, by0 + 0.04, bx1 - 0.04, by1 - 0.04))
+    C.rect(implant, x0 - width - 0.125, y0 - width - 0.125, x1 + width + 0.125, y0 + 0.125)
+    C.rect(implant, x0 - width - 0.125, y1 - 0.125, x1 + width + 0.125, y1 + width + 0.125)
+    C.rect(implant, x0 - width - 0.125, y0, x0 + 0.125, y1)
+    C.rect(implant, x1 - 0.125, y0, x1 + width + 0.125, y1)
+    middle = width / 2
+    for cx in contacts(x0 - width + 0.2, x1 + width - 0.2, 0.17, 0.5):
+        for cy in (y0 - middle, y1 + middle):
+            C.rect(LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            C.rect(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    for cy in contacts(y0 + 0.3, y1 - 0.3, 0.17, 0.5):
+        for cx in (x0 - middle, x1 + middle):
+            C.rect(LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            C.rect(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+    if kind == "n" and well:
+        C.rect(NWELL, x0 - width - 0.18, y0 - width - 0.18, x1 + width + 0.18, y1 + width + 0.18)
+    return dict(zip(("bottom", "top", "left", "right"), sides))
+
+
+
+def hline(layer, x0, x1, y, width=None):
+    wire(layer, [(x0, y), (x1, y)], width)
+
+
+def vline(layer, x, y0, y1, width=None):
+    wire(layer, [(x, y0), (x, y1)], width)
+
+
+# LO buffer column
+
+P_FINGER, N_FINGER = 4.0, 2.0
+BUFFER_ROWS = [("xp1", "xn1"), ("xpark", "xen"), ("xp2", "xn2"), (None, "xfoot2"),
+               ("xp3", "xn3"), ("xp4", "xn4"), ("xp5", None)]
+RING = 0.41
+
+
+def buffer_size(name):
+    return mos_size(*SIZE["lobuf", name], P_FINGER if name.startswith("xp") else N_FINGER)
+
+
+def buffer_plan():
+    """Column widths and gap lanes, shared by the four columns and the driver well."""
+    p_width = max(buffer_size(name)[0] for name, _ in BUFFER_ROWS if name)
+    n_width = max(buffer_size(name)[0] for _, name in BUFFER_ROWS if name)
+    plan = {"p_left": RING + 0.35}
+    plan["p_right"] = snap(plan["p_left"] + p_width + 0.35)
+    gap = plan["p_right"] + RING
+    plan["out"], plan["stage"], plan["in"] = (snap(gap + 0.75 + 0.8 * index) for index in range(3))
+    plan["fb"] = snap(plan["in"] + SIZE["lobuf", "xrfb"][0] + 1.0)
+    plan["n_left"] = snap(plan["fb"] + 0.75 + RING + 0.35)
+    plan["n_right"] = snap(plan["n_left"] + n_width + 0.35)
+    plan["width"] = snap(plan["n_right"] + RING)
+    return plan
+
+
+def buffer_column(plan):
+    """One lobuf chain above its driver PMOS, in the column's own frame (top edge at y = 0)."""
+    pins = {}
+
+    # input cap and feedback resistor
+    cap_w, cap_l, _ = SIZE["lobuf", "xcin"]
+    res_w, res_l, _ = SIZE["lobuf", "xrfb"]
+    segments = max(1, math.ceil(res_l / 10.0))
+    _, res_dy = res_span(res_w, res_l, segments)
+    cap_x = snap((plan["width"] - cap_w) / 2)
+    cap_top, cap_bottom = mim(cap_x, -cap_l, cap_w, cap_l)
+    pins["in"] = cap_top
+    plate_y = snap(-cap_l - 1.3)
+    tab_x = snap(plan["in"] + 0.1)
+    C.rect(M3, tab_x - 0.45, plate_y - 0.25, tab_x + 0.45, -cap_l)
+    via(tab_x, plate_y, M2, M3)
+    res_y = snap(plate_y - 0.8 - res_dy + 2.1)
+    r_in, r_out = res_high_po(snap(plan["in"] - res_w / 2), res_y, res_w, res_l, segments)
+    via(plan["in"], r_in.cy, M1, M2)
+    head = snap(-res_y + 2.1 + 0.9)
+
+    # device rows
+    ring_top = snap(-head - 0.5)
+    y = snap(ring_top - 0.35 - 0.61)
+    rows = []
+    for p_name, n_name in BUFFER_ROWS:
+        wfs = [buffer_size(name)[1] for name in (p_name, n_name) if name]
+        dd = snap(min(wfs) / 2)
+        row = {"gate": snap(y + 0.465), "drain": snap(y - dd)}
+        for kind, name, left in (("p", p_name, plan["p_left"]), ("n", n_name, plan["n_left"])):
+            if name:
+                wf = buffer_size(name)[1]
+                row[kind] = mos(kind, left, y - wf, *SIZE["lobuf", name],
+                                P_FINGER if kind == "p" else N_FINGER, drain_at=wf - dd)
+                row[name] = row[kind]
+        rows.append(row)
+        y = snap(y - max(wfs) - 0.6 - 0.6 - 0.61)
+    ring_bottom = snap(y + 0.61 + 0.6 - 0.35)
+    p_ring = ring(plan["p_left"] - 0.35, ring_bottom, plan["p_right"], ring_top, "n")
+    n_ring = ring(plan["n_left"] - 0.35, ring_bottom, plan["n_right"], ring_top, "p")
+    dev = {name: row[name] for row in rows for name in row if name.startswith("x")}
+    pins["vdd"], pins["vss"] = p_ring, n_ring
+
+    # sources to the rings
+    for name in ("xp1", "xpark", "xp2", "xp3", "xp4", "xp5"):
+        s = dev[name]["s"]
+        C.rect(M1, p_ring["left"].x0, s.y0, s.x1, s.y1)
+    for name in ("xen", "xfoot2", "xn3", "xn4"):
+        s = dev[name]["s"]
+        C.rect(M1, s.x0, s.y0, n_ring["right"].x1, s.y1)
+
+    # gate and drain lines across the gap
+    def gate_line(row, x_end=None):
+        x0 = row["p"]["g"].x1 - 0.2
+        via(x0, row["gate"], M1, M2)
+        x1 = x_end
+        if "n" in row:
+            x1 = row["n"]["g"].x0 + 0.2
+            via(x1, row["gate"], M1, M2)
+        hline(M2, x0, x1, row["gate"])
+
+    def drain_line(row, x_end=None):
+        x0 = row["p"]["d"].x1 - 0.16
+        x1 = row["n"]["d"].x0 + 0.16 if "n" in row else x_end
+        hline(M2, x0, x1, row["drain"])
+
+    for index in (0, 2, 4, 5):
+        gate_line(rows[index])
+        drain_line(rows[index])
+    gate_line(rows[6], plan["stage"])
+    drain_line(rows[6], plan["out"])
+
+    # stage to stage in the gap
+    wire(M2, [(tab_x, plate_y), (plan["in"], plate_y), (plan["in"], rows[0]["gate"])])
+    vline(M1, plan["fb"], r_out.cy, rows[0]["drain"])
+    via(plan["fb"], rows[0]["drain"], M1, M2)
+    for source, target in ((0, 2), (2, 4), (4, 5), (5, 6)):
+        vline(M2, plan["stage"], rows[source]["drain"], rows[target]["gate"])
+
+    # enable, foot and the second stage's foot tied on
+    en_y = rows[1]["gate"]
+    for name, x in (("xpark", dev["xpark"]["g"].x0 - 0.15), ("xen", dev["xen"]["g"].x0 + 0.15)):
+        g = dev[name]["g"]
+        C.rect(M1, min(x - 0.16, g.x0), g.y0, max(x + 0.16, g.x1), g.y1)
+        via(x, en_y, M1, M3)
+    pins["en"] = C.rect(M3, 0, en_y - 0.2, plan["width"], en_y + 0.2)
+    park = dev["xpark"]["drains"][0]
+    vline(M2, park, rows[1]["drain"], rows[0]["drain"])
+    for upper, lower in (("xn1", "xen"), ("xn2", "xfoot2")):
+        drain = dev[lower]["d"]
+        x = next(sx for sx in dev[upper]["sources"][::-1] if drain.x0 + 0.16 <= sx <= drain.x1 - 0.16)
+        via(x, dev[upper]["s"].cy, M1, M2)
+        vline(M2, x, dev[upper]["s"].cy, drain.cy)
+    tie_x = dev["xfoot2"]["g"].x0 + 0.15
+    via(tie_x, rows[3]["gate"], M1, M3)
+    hline(M3, p_ring["right"].cx, tie_x, rows[3]["gate"])
+    via(p_ring["right"].cx, rows[3]["gate"], M1, M3)
+
+    pins["drive"] = (rows[6]["drain"], rows[6]["gate"])
+    pins["bottom"] = ring_bottom - RING
+    return pins
+
+
+def driver(plan, top):
+    """Quad gate driver NMOS of one column, in its own p-tap ring at VLOW; top is its gate bar's top."""
+    w, l, nf = SIZE["lobuf", "xn5"]
+    length, wf = mos_size(w, l, nf, 4.0)
+    x = snap(plan["out"] - 0.9)
+    y = snap(top - 0.61 - wf)
+    pins = mos("n", x, y, w, l, nf, 4.0)
+    pins["ring"] = ring(x - 0.35, y - 0.6 - 0.35, x + length + 0.35, top + 0.35, "p")
+    C.rect(M1, pins["ring"]["left"].x0, pins["s"].y0, pins["s"].x1, pins["s"].y1)
+    return pins
+
+
+def deep_well(x0, y0, x1, y1):
+    """Deep n-well over the box, with its n-well ring and n-tap ring; returns the tap ring."""
+    C.rect(DNWELL, x0, y0, x1, y1)
+    for bx0, by0, bx1, by1 in ((x0 - 0.45, y0 - 0.45, x1 + 0.45, y0 + 1.1), (x0 - 0.45, y1 - 1.1, x1 + 0.45, y1 + 0.45),
+                               (x0 - 0.45, y0 - 0.45, x0 + 1.1, y1 + 0.45), (x1 - 1.1, y0 - 0.45, x1 + 0.45, y1 + 0.45)):
+        C.rect(NWELL, bx0, by0, bx1, by1)
+    return ring(x0 + 0.53, y0 + 0.53, x1 - 0.53, y1 - 0.53, "n", well=False)
+
+
+# switching quad: one row, common centroid, with a dummy at each end
+
+QUAD_ORDER = ["xpp", "xpn", "xnp", "xnn", "xnn", "xnp", "xpn", "xpp"]
+QUAD_NETS = {"xpp": ("lop", "ifp", "fp"), "xpn": ("lon", "ifn", "fp"),
+             "xnp": ("lon", "ifp", "fn"), "xnn": ("lop", "ifn", "fn")}
+QUAD_GAP = 0.7
+
+
+def quad_plan():
+    w, l, nf = SIZE["quad", "xpp"]
+    unit, wf = mos_size(w / 2, l, nf // 2, w / nf)
+    dummy, _ = mos_size(wf, l, 1, wf)
+    width = snap(2 * (RING + 0.35 + dummy + QUAD_GAP) + 8 * unit + 7 * QUAD_GAP)
+    return {"unit": unit, "wf": wf, "dummy": dummy, "width": width}
+
+
+def quad(plan, top):
+    """Quad in its own frame, from x = 0 to plan width; buses above (gates, IF) and below (folds)."""
+    w, l, nf = SIZE["quad", "xpp"]
+    wf = plan["wf"]
+    pitch = 0.9
+    bus = {"lop": top - 0.4, "lon": top - 0.4 - pitch, "ifp": top - 0.4 - 2 * pitch, "ifn": top - 0.4 - 3 * pitch}
+    diff_top = snap(bus["ifn"] - 0.4 - RING - 0.35 - 0.61)
+    y = snap(diff_top - wf)
+    ring_box = (RING, snap(y - 0.6 - 0.35), plan["width"] - RING, snap(diff_top + 0.61 + 0.35))
+    bus["fp"] = snap(ring_box[1] - RING - 0.6)
+    bus["fn"] = snap(bus["fp"] - pitch)
+    pins = {name: C.rect(M3, 0, yb - 0.2, plan["width"], yb + 0.2) for name, yb in bus.items()}
+    vdd = ring(*ring_box, "n")
+    pins["vdd"] = vdd
+
+    x = RING + 0.35
+    for index, name in enumerate(["dummy"] + QUAD_ORDER + ["dummy"]):
+        if name == "dummy":
+            dummy = mos("p", x, y, wf, l, 1, wf)
+            C.rect(M1, dummy["sources"][0], y + wf / 2 - 0.15, dummy["drains"][0], y + wf / 2 + 0.15)
+            edge = vdd["left"].x0 if index == 0 else vdd["right"].x1
+            for bar in (dummy["s"], dummy["g"]):
+                C.rect(M1, min(edge, bar.x0), bar.y0, max(edge, bar.x1), bar.y1)
+            x = snap(x + plan["dummy"] + QUAD_GAP)
+            continue
+        unit = mos("p", x, y, w / 2, l, nf // 2, wf)
+        gate, drain, source = QUAD_NETS[name]
+        gx = unit["gates"][0] - 0.1
+        dx = unit["drains"][len(unit["drains"]) // 2]
+        sx = unit["sources"][len(unit["sources"]) // 2]
+        via(gx, unit["g"].cy, M1, M2)
+        vline(M2, gx, unit["g"].cy, bus[gate])
+        via(gx, bus[gate], M2, M3)
+        vline(M2, dx, unit["d"].cy, bus[drain])
+        via(dx, bus[drain], M2, M3)
+        via(sx, unit["s"].cy, M1, M2)
+        vline(M2, sx, unit["s"].cy, bus[source])
+        via(sx, bus[source], M2, M3)
+        x = snap(x + plan["unit"] + QUAD_GAP)
+    pins["bottom"] = bus["fn"] - 0.2
+    return pins
+
+
+def main(path):
+    plan = buffer_plan()
+    width = plan["width"]
+    left = snap(-(4 * width - 3 * RING) / 2)
+    frames = [(left, False), (left + 2 * width - RING, True),
+              (left + 2 * width - 2 * RING, False), (left + 4 * width - 3 * RING, True)]
+    names = ["ip", "in", "qn", "qp"]
+    gates = ["gip", "gin", "gqn", "gqp"]
+
+    # buffer columns and their drivers
+    columns = []
+    for (dx, mirror), name in zip(frames, names):
+        with C.frame(dx, 0, mirror_x=mirror):
+            pins = buffer_column(plan)
+            drive_top = snap(pins["bottom"] - 0.18 - 4.6 - 2.2)
+            drv = driver(plan, drive_top)
+            drain_y, gate_y = pins["drive"]
+            vline(M2, plan["stage"], gate_y, drv["g"].cy)
+            via(plan["stage"], drv["g"].cy, M1, M2)
+            vline(M2, plan["out"], drain_y, drv["d"].cy)
+            via(plan["out"], drv["d"].cy, M2, M4)
+            vdd_x = pins["vdd"]["left"].cx
+            column = {"in": C.glob(pins["in"]), "en": C.glob(pins["en"]),
+                      "vdd": C.glob(pins["vdd"]["bottom"]), "vss": C.glob(pins["vss"]["bottom"]),
+                      "vdd_x": C.pt(vdd_x, 0)[0], "out": C.pt(plan["out"], drv["d"].cy),
+                      "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top}
+            columns.append(column)
+
+    # deep n-well under the four drivers
+    right = snap(left + 4 * width - 3 * RING)
+    dnw_top = snap(columns[0]["top"] + 0.35 + RING + 1.45)
+    dnw_bottom = snap(columns[0]["vlow"].y0 - 0.04 - 1.45)
+    dnw = deep_well(left, dnw_bottom, right, dnw_top)
+
+    # supplies of the columns
+    for column in columns:
+        x = column["vdd_x"]
+        wire(M1, [(x, column["vdd"].cy), (x, dnw["top"].cy)], 0.33)
+    vss_y = columns[0]["vss"].cy
+    vlow_y = columns[0]["vlow"].cy
+    vss_strap = C.rect(M3, left, vss_y - 0.3, right, vss_y + 0.3)
+    vlow_strap = C.rect(M3, left, vlow_y - 0.3, right, vlow_y + 0.3)
+    for column in columns:
+        for x in (column["vss"].x0 + 0.5, column["vss"].x1 - 0.5):
+            via(x, vss_y, M1, M3)
+        for x in (column["vlow"].x0 + 0.5, column["vlow"].x1 - 0.5):
+            via(x, vlow_y, M1, M3)
+
+    # quads, each under its pair of columns
+    qplan = quad_plan()
+    quad_top = snap(dnw_bottom - 1.4)
+    pair = snap(2 * width - RING)
+    quads = []
+    for dx, mirror in ((-1.0 - qplan["width"], False), (1.0 + qplan["width"], True)):
+        with C.frame(dx, 0, mirror_x=mirror):
+            pins = quad(qplan, quad_top)
+            x = pins["vdd"]["left"].cx
+            wire(M1, [(x, pins["vdd"]["top"].cy), (x, dnw_bottom + 0.3)], 0.33)
+            quads.append({name: C.glob(box) for name, box in pins.items() if isinstance(box, Rect)})
+
+    # LO lines from the drivers to the quad gates, all of one length
+    lowest = min(quads[0]["lop"].cy, quads[0]["lon"].cy)
+    for index, column in enumerate(columns):
+        x, y = column["out"]
+        bus = quads[index // 2]["lop" if index in (0, 3) else "lon"]
+        vline(M4, x, y, lowest)
+        via(x, bus.cy, M3, M4)
+        C.label(gates[index], M4, x, (y + lowest) / 2)
+
+    # ports
+    C.label("VDD", M1, dnw["top"].cx, dnw["top"].cy)
+    C.label("VSS", M3, vss_strap.cx, vss_strap.cy)
+    C.label("VLOW", M3, vlow_strap.cx, vlow_strap.cy)
+    C.label("EN", M3, columns[0]["en"].cx, columns[0]["en"].cy)
+    for quad_pins, side in zip(quads, "IQ"):
+        for net in ("fp", "fn"):
+            C.label(f"F{side}{net[1].upper()}", M3, quad_pins[net].cx, quad_pins[net].cy)
+        for net in ("ifp", "ifn"):
+            C.label(f"IF{side}{net[2].upper()}", M3, quad_pins[net].cx, quad_pins[net].cy)
+    for column, name in zip(columns, names):
+        C.label(name, M4, column["in"].cx, column["in"].cy)
+    C.write(path, "lo_core")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
