@@ -12,11 +12,17 @@ import gdstk
 # device sizes, as in the cells' netlists
 SIZES = """
 divider xccp   cap_mim_m3_1  12.1  12.1
+divider xccn   cap_mim_m3_1  12.1  12.1
 divider xrbp   res_high_po   0.35  9.8
+divider xrbn   res_high_po   0.35  9.8
 latch   xrlp   res_high_po   2.85  4
+latch   xrln   res_high_po   2.85  4
 latch   xdp    nfet_01v8     20    0.15  1
+latch   xdn    nfet_01v8     20    0.15  1
 latch   xhp    nfet_01v8     12    0.15  1
+latch   xhn    nfet_01v8     12    0.15  1
 latch   xckp   nfet_01v8     16    0.15  2
+latch   xckn   nfet_01v8     16    0.15  2
 latch   xtail  nfet_01v8     80    0.25  8
 lobuf   xcin   cap_mim_m3_1  8.5   8.5
 lobuf   xrfb   res_high_po   0.35  19.1
@@ -34,6 +40,9 @@ lobuf   xn4    nfet_01v8     18    0.15  1
 lobuf   xp5    pfet_01v8     32    0.15  2
 lobuf   xn5    nfet_01v8     64    0.15  4
 quad    xpp    pfet_01v8     90    0.18  10
+quad    xpn    pfet_01v8     90    0.18  10
+quad    xnp    pfet_01v8     90    0.18  10
+quad    xnn    pfet_01v8     90    0.18  10
 """
 SIZE = {}
 for line in SIZES.strip().splitlines():
@@ -48,8 +57,8 @@ NSDM, PSDM, RPM = (93, 44), (94, 20), (86, 20)
 LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 M2, VIA2, M3, VIA3, M4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
-METALS = [LI, M1, M2, M3, M4]
-CUTS = {M1: MCON, M2: VIA1, M3: VIA2, M4: VIA3}
+METALS = [M1, M2, M3, M4]
+CUTS = {M2: VIA1, M3: VIA2, M4: VIA3}
 WIRE = {LI: 0.17, M1: 0.26, M2: 0.3, M3: 0.4, M4: 0.4}
 GRID = 0.005
 
@@ -136,16 +145,16 @@ def wire(layer, points, width=None):
                             max(xa, xb) + half, max(ya, yb) + half))
 
 
-PAD = {LI: 0.33, M1: 0.32, M2: 0.37, M3: 0.49, M4: 0.49}
-CUT = {M1: 0.17, M2: 0.15, M3: 0.2, M4: 0.2}
+PAD = {M1: (0.32, 0.26), M2: (0.3, 0.5), M3: (0.6, 0.4), M4: (0.4, 0.6)}
+CUT = {M2: 0.15, M3: 0.2, M4: 0.2}
 
 
 def via(x, y, low, high):
     """Cuts and landing pads from metal low up to metal high at (x, y)."""
     first, last = METALS.index(low), METALS.index(high)
     for index in range(first, last + 1):
-        half = PAD[METALS[index]] / 2
-        C.grect(METALS[index], Rect(x - half, y - half, x + half, y + half))
+        width, height = PAD[METALS[index]]
+        C.grect(METALS[index], Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
     for index in range(first + 1, last + 1):
         half = CUT[METALS[index]] / 2
         C.grect(CUTS[METALS[index]], Rect(x - half, y - half, x + half, y + half))
@@ -447,6 +456,7 @@ def buffer_column(plan):
     via(p_ring["right"].cx, rows[3]["gate"], M1, M3)
 
     pins["drive"] = (rows[6]["drain"], rows[6]["gate"])
+    pins["vss_top"] = n_ring["top"]
     pins["bottom"] = ring_bottom - RING
     return pins
 
@@ -531,6 +541,200 @@ def quad(plan, top):
     return pins
 
 
+# divider
+
+LATCH_FINGER = 2.5
+TRACK = 0.9
+
+
+def latch_size(name):
+    return mos_size(*SIZE["latch", name], LATCH_FINGER)
+
+
+def latch(tracks, ck_upper):
+    """CML latch in its own frame: x = 0 on the side facing the other latch, growing outward.
+
+    tracks holds the local y of the channel tracks q, qb, d, db (met3, above the ring) and
+    ckp, ckn, nb (inside the ring). ck_upper names the clock pair device on the upper clock track.
+    """
+    pins = {}
+    res_w, res_l, _ = SIZE["latch", "xrlp"]
+    gap = 0.7
+    row1 = ["xdp", "xdn", "xhn", "xhp"]
+    ring_top = snap(tracks["db"] - 0.8)
+    x0 = RING + 0.35
+
+    # rows
+    devices = {}
+    wf1 = max(latch_size(name)[1] for name in row1)
+    top1 = snap(ring_top - 0.35 - 0.61)
+    x = x0
+    for name in row1:
+        length, wf = latch_size(name)
+        devices[name] = mos("n", x, top1 - wf, *SIZE["latch", name], LATCH_FINGER)
+        x = snap(x + length + gap)
+    sense = Rect(devices["xdp"]["s"].x0, devices["xdp"]["s"].y0, devices["xdn"]["s"].x1, devices["xdp"]["s"].y1)
+    hold = Rect(devices["xhn"]["s"].x0, devices["xhn"]["s"].y0, devices["xhp"]["s"].x1, devices["xhn"]["s"].y1)
+    C.grect(M1, sense)
+    C.grect(M1, hold)
+
+    top2 = snap(top1 - wf1 - 0.6 - 2 * TRACK - 1.0 - 0.61)
+    tracks["ck_upper"] = snap(top1 - wf1 - 0.6 - 0.75)
+    tracks["ck_lower"] = snap(tracks["ck_upper"] - TRACK)
+    wf2 = max(latch_size(name)[1] for name in ("xckp", "xckn"))
+    for name, above in (("xckp", sense), ("xckn", hold)):
+        length, wf = latch_size(name)
+        devices[name] = mos("n", snap(above.cx - length / 2), top2 - wf, *SIZE["latch", name], LATCH_FINGER)
+    tail_bar = Rect(devices["xckp"]["s"].x0, devices["xckp"]["s"].y0, devices["xckn"]["s"].x1, devices["xckp"]["s"].y1)
+    C.grect(M1, tail_bar)
+
+    top3 = snap(top2 - wf2 - 0.6 - TRACK - 0.7 - 0.61)
+    tracks["nb"] = snap(top2 - wf2 - 0.6 - 0.75)
+    length3, wf3 = latch_size("xtail")
+    devices["xtail"] = mos("n", x0, top3 - wf3, *SIZE["latch", "xtail"], LATCH_FINGER)
+    right = max(x, x0 + length3 + gap) - gap + 0.35
+    bottom = snap(top3 - wf3 - 0.6 - 0.35)
+    vss = ring(x0 - 0.35, bottom, right, ring_top, "p")
+    s = devices["xtail"]["s"]
+    C.rect(M1, s.x0, s.y0, vss["right"].x1, s.y1)
+    pins["vss"] = vss
+
+    # loads above the channel
+    res_y = snap(tracks["q"] + 0.9 + 2.1)
+    loads = {}
+    for name, over in (("xrln", "xdp"), ("xrlp", "xhn")):
+        rx = snap(devices[over]["box"].cx - res_w / 2)
+        loads[name] = res_high_po(rx, res_y, res_w, res_l)
+    pins["vdd"] = [loads[name][1] for name in loads]
+    pins["top"] = snap(res_y + res_l + 2.1 + 0.2)
+
+    # stubs up to the channel tracks
+    def stub(x, y_from, net, low=M2):
+        if low == M1:
+            via(x, y_from, M1, M2)
+        vline(M2, x, y_from, tracks[net])
+        via(x, tracks[net], M2, M3)
+
+    gate_net = {"xdp": "d", "xdn": "db", "xhn": "qb", "xhp": "q"}
+    drain_net = {"xdp": "qb", "xdn": "q", "xhn": "q", "xhp": "qb"}
+    for name in row1:
+        dev = devices[name]
+        stub(dev["gates"][0] - 0.1, dev["g"].cy, gate_net[name], M1)
+        stub(dev["drains"][len(dev["drains"]) // 2], dev["d"].cy, drain_net[name])
+    stub(loads["xrln"][0].x1 - 0.3, loads["xrln"][0].cy, "qb", M1)
+    stub(loads["xrlp"][0].x1 - 0.3, loads["xrlp"][0].cy, "q", M1)
+    for name in ("xckp", "xckn"):
+        dev = devices[name]
+        stub(dev["gates"][0] - 0.1, dev["g"].cy, "ck_upper" if name == ck_upper else "ck_lower", M1)
+    stub(devices["xtail"]["gates"][0] - 0.1, devices["xtail"]["g"].cy, "nb", M1)
+
+    # sense, hold and tail down to the next row's drains
+    for bar, name in ((sense, "xckp"), (hold, "xckn"), (tail_bar, "xtail")):
+        drains = devices[name]["drains"]
+        x = drains[len(drains) // 2]
+        if name == "xtail":
+            x = next(dx for dx in drains if tail_bar.x0 + 0.2 <= dx <= tail_bar.x1 - 0.2
+                     and abs(dx - devices["xtail"]["gates"][0]) > 0.8)
+        via(x, bar.cy, M1, M2)
+        vline(M2, x, bar.cy, devices[name]["d"].cy)
+
+    pins["right"] = right + RING
+    for net in ("q", "qb", "d", "db"):
+        pins[net] = tracks[net]
+    return pins
+
+
+def divider(columns):
+    """Both latches above the buffer columns, the cross-coupling, the clock caps and bias."""
+    tracks = {"q": 0.0, "qb": -TRACK, "d": -2 * TRACK, "db": -3 * TRACK}
+    inner = 5.2
+
+    # The latch's height sets where it goes, so it is drawn once to measure it and then dropped.
+    mark = len(C.shapes)
+    low = latch(dict(tracks), "xckp")["vss"]["bottom"].y0
+    del C.shapes[mark:]
+    base = snap(columns[0]["in"].y1 + 4.0 - low)
+
+    latches = []
+    for dx, mirror, ck_upper in ((-inner, True, "xckp"), (inner, False, "xckn")):
+        with C.frame(dx, base, mirror_x=mirror):
+            local = dict(tracks)
+            pins = latch(local, ck_upper)
+            pins["outer"] = C.pt(pins["right"], 0)[0]
+            pins["vss"] = {side: C.glob(box) for side, box in pins["vss"].items()}
+            pins["vdd"] = [C.glob(box) for box in pins["vdd"]]
+            pins["top"] = C.pt(0, pins["top"])[1]
+            pins["y"] = {net: C.pt(0, y)[1] for net, y in local.items()}
+            latches.append(pins)
+    y = latches[0]["y"]
+
+    # channel tracks of each latch, out to the LO lines and in to the crossing
+    jog = {"i_q": 2.4, "i_d": -2.4, "i_db": 3.4, "i_qb": -3.4}
+    outer_i, outer_q = latches[0]["outer"], latches[1]["outer"]
+    lo_x = [column["in"].cx for column in columns]
+    for net in ("q", "qb", "d", "db"):
+        hline(M3, min(outer_i, lo_x[0]) + 0.2, jog["i_" + net], y[net])
+    starts = {"d": jog["i_q"], "qb": jog["i_d"], "q": jog["i_db"], "db": 4.4}
+    for net, start in starts.items():
+        hline(M3, start, max(outer_q, lo_x[3]) - 0.2, y[net])
+
+    # The I latch's QB reaches the Q latch's DB over met4 on a track of its own, because
+    # the four crossings cannot all be made on met3 with met2 jogs.
+    extra = snap(y["db"] - TRACK)
+    for x, first, second in ((jog["i_q"], "q", "d"), (jog["i_d"], "d", "qb"), (jog["i_db"], "db", "q")):
+        via(x, y[first], M2, M3)
+        vline(M2, x, y[first], y[second])
+        via(x, y[second], M2, M3)
+    via(jog["i_qb"], y["qb"], M2, M3)
+    vline(M2, jog["i_qb"], y["qb"], extra)
+    via(jog["i_qb"], extra, M2, M4)
+    hline(M4, jog["i_qb"], starts["db"], extra)
+    via(starts["db"], extra, M2, M4)
+    vline(M2, starts["db"], extra, y["db"])
+    via(starts["db"], y["db"], M2, M3)
+
+    # clock and tail-bias tracks across both latches
+    span = (min(latches[0]["vss"]["left"].x0, latches[0]["vss"]["right"].x0) + 0.5,
+            max(latches[1]["vss"]["left"].x1, latches[1]["vss"]["right"].x1) - 0.5)
+    for net in ("ck_upper", "ck_lower", "nb"):
+        hline(M3, *span, y[net])
+    C.label("NB", M3, span[0] + 1.0, y["nb"])
+
+    # LO lines down to the buffer inputs, all starting on the top track
+    for x, side, net, name in zip(lo_x, (0, 0, 1, 1), ("q", "qb", "qb", "q"), ("ip", "in", "qn", "qp")):
+        via(x, y[net], M3, M4)
+        vline(M4, x, y["q"], columns[lo_x.index(x)]["in"].y1 - 0.5)
+
+    # latch supplies
+    terminals = latches[0]["vdd"] + latches[1]["vdd"]
+    vdd_div = C.rect(M1, min(t.x0 for t in terminals), terminals[0].y1 - 0.5,
+                     max(t.x1 for t in terminals), terminals[0].y1)
+    C.label("VDD_DIV", M1, vdd_div.cx, vdd_div.cy)
+    for pins, column in ((latches[0], columns[0]), (latches[1], columns[3])):
+        x = column["vss_top"].x1 - 0.2 if column is columns[0] else column["vss_top"].x0 + 0.2
+        wire(M1, [(x, pins["vss"]["bottom"].cy), (x, column["vss_top"].cy)], 0.33)
+
+    # clock coupling caps and clock bias
+    cap_w, cap_l, _ = SIZE["divider", "xccp"]
+    res_w, res_l, _ = SIZE["divider", "xrbp"]
+    cap_y = snap(max(pins["top"] for pins in latches) + 2.0)
+    ends = []
+    for sign, port, net in ((-1, "LO2P", "ck_upper"), (1, "LO2N", "ck_lower")):
+        with C.frame(0, cap_y, mirror_x=sign > 0):
+            top, bottom = mim(-2.4 - cap_w, 0, cap_w, cap_l)
+            C.rect(M3, -3.0, -1.05, -0.75, -0.2)
+            via(-1.0, -0.8, M2, M3)
+            res_bottom, res_top = res_high_po(-1.6 - res_w / 2, 2.1, res_w, res_l)
+            via(-1.6, res_bottom.cy, M1, M2)
+            hline(M2, -1.6, -1.0, res_bottom.cy)
+            vline(M2, -1.0, res_bottom.cy, y[net] - cap_y)
+            via(-1.0, y[net] - cap_y, M2, M3)
+            C.label(port, M4, top.cx, top.cy)
+            ends.append(C.glob(res_top))
+    vck = C.rect(M1, ends[0].x0, ends[0].y0, ends[1].x1, ends[0].y1)
+    C.label("VCK", M1, vck.cx, vck.cy)
+
+
 def main(path):
     plan = buffer_plan()
     width = plan["width"]
@@ -553,7 +757,7 @@ def main(path):
             vline(M2, plan["out"], drain_y, drv["d"].cy)
             via(plan["out"], drv["d"].cy, M2, M4)
             vdd_x = pins["vdd"]["left"].cx
-            column = {"in": C.glob(pins["in"]), "en": C.glob(pins["en"]),
+            column = {"in": C.glob(pins["in"]), "en": C.glob(pins["en"]), "vss_top": C.glob(pins["vss_top"]),
                       "vdd": C.glob(pins["vdd"]["bottom"]), "vss": C.glob(pins["vss"]["bottom"]),
                       "vdd_x": C.pt(vdd_x, 0)[0], "out": C.pt(plan["out"], drv["d"].cy),
                       "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top}
@@ -599,6 +803,8 @@ def main(path):
         vline(M4, x, y, lowest)
         via(x, bus.cy, M3, M4)
         C.label(gates[index], M4, x, (y + lowest) / 2)
+
+    divider(columns)
 
     # ports
     C.label("VDD", M1, dnw["top"].cx, dnw["top"].cy)
