@@ -308,7 +308,7 @@ def ring(x0, y0, x1, y1, kind, width=0.41, well=True):
     C.rect(implant, x0 - width - 0.125, y0, x0 + 0.125, y1)
     C.rect(implant, x1 - 0.125, y0, x1 + width + 0.125, y1)
     middle = width / 2
-    for cx in contacts(x0 - width + 0.2, x1 + width - 0.2, 0.17, 0.5):
+    for cx in contacts(x0 + 0.1, x1 - 0.1, 0.17, 0.5):
         for cy in (y0 - middle, y1 + middle):
             C.rect(LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
             C.rect(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
@@ -350,10 +350,14 @@ def buffer_plan():
     plan["p_right"] = snap(plan["p_left"] + p_width + 0.35)
     gap = plan["p_right"] + RING
     plan["out"], plan["stage"], plan["in"] = (snap(gap + 0.75 + 0.8 * index) for index in range(3))
-    plan["fb"] = snap(plan["in"] + SIZE["lobuf", "xrfb"][0] + 1.0)
+    # an even count of feedback resistor segments brings both of its ends to the bottom
+    res_w, res_l, _ = SIZE["lobuf", "xrfb"]
+    plan["segments"] = 2 * max(1, math.ceil(res_l / 20.0))
+    plan["fb"] = snap(plan["in"] + (plan["segments"] - 1) * (res_w + 1.0))
     plan["n_left"] = snap(plan["fb"] + 0.75 + RING + 0.35)
     plan["n_right"] = snap(plan["n_left"] + n_width + 0.35)
-    plan["width"] = snap(plan["n_right"] + RING)
+    # a width on a 0.01 um grid keeps the mirrored columns on the 5 nm grid
+    plan["width"] = snap(math.ceil((plan["n_right"] + RING) / 0.01 - 1e-6) * 0.01)
     return plan
 
 
@@ -364,7 +368,7 @@ def buffer_column(plan):
     # input cap and feedback resistor
     cap_w, cap_l, _ = SIZE["lobuf", "xcin"]
     res_w, res_l, _ = SIZE["lobuf", "xrfb"]
-    segments = max(1, math.ceil(res_l / 10.0))
+    segments = plan["segments"]
     _, res_dy = res_span(res_w, res_l, segments)
     cap_x = snap((plan["width"] - cap_w) / 2)
     cap_top, cap_bottom = mim(cap_x, -cap_l, cap_w, cap_l)
