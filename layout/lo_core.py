@@ -507,7 +507,9 @@ def quad(plan, top):
     w, l, nf = SIZE["quad", "xpp"]
     wf = plan["wf"]
     pitch = 0.9
-    bus = {"lop": top - 0.4, "lon": top - 0.4 - pitch, "ifp": top - 0.4 - 2 * pitch, "ifn": top - 0.4 - 3 * pitch}
+    # each gate bus lies between two shields at VDD
+    levels = ["shield_0", "lop", "shield_1", "lon", "shield_2", "ifp", "ifn"]
+    bus = {name: snap(top - 0.4 - index * pitch) for index, name in enumerate(levels)}
     diff_top = snap(bus["ifn"] - 0.4 - RING - 0.35 - 0.61)
     y = snap(diff_top - wf)
     ring_box = (RING, snap(y - 0.6 - 0.35), plan["width"] - RING, snap(diff_top + 0.61 + 0.35))
@@ -549,6 +551,7 @@ def quad(plan, top):
 
 LATCH_FINGER = 2.5
 TRACK = 0.9
+SHIELD = 0.9
 
 
 def latch_size(name):
@@ -698,16 +701,22 @@ def divider(columns):
     via(starts["db"], y["db"], M2, M3)
 
     # clock and tail-bias tracks across both latches
-    span = (min(latches[0]["vss"]["left"].x0, latches[0]["vss"]["right"].x0) + 0.5,
-            max(latches[1]["vss"]["left"].x1, latches[1]["vss"]["right"].x1) - 0.5)
+    span = (min(latches[0]["vss"]["left"].x0, latches[0]["vss"]["right"].x0, lo_x[0] - 1.5) + 0.5,
+            max(latches[1]["vss"]["left"].x1, latches[1]["vss"]["right"].x1, lo_x[3] + 1.5) - 0.5)
     for net in ("ck_upper", "ck_lower", "nb"):
         hline(M3, *span, y[net])
     C.label("NB", M3, span[0] + 1.0, y["nb"])
 
-    # LO lines down to the buffer inputs, all starting on the top track
-    for x, side, net, name in zip(lo_x, (0, 0, 1, 1), ("q", "qb", "qb", "q"), ("ip", "in", "qn", "qp")):
+    # LO lines down to the buffer inputs, all starting on the top track, between shields
+    # grounded on a strap just above the input caps
+    strap_y = snap(columns[0]["in"].y1 + 2.0)
+    strap = C.rect(M3, lo_x[0] - 1.5, strap_y - 0.3, lo_x[3] + 1.5, strap_y + 0.3)
+    for x, net, column in zip(lo_x, ("q", "qb", "qb", "q"), columns):
         via(x, y[net], M3, M4)
-        vline(M4, x, y["q"], columns[lo_x.index(x)]["in"].y1 - 0.5)
+        vline(M4, x, y["q"], column["in"].y1 - 0.5)
+        for shield in (x - SHIELD, x + SHIELD):
+            vline(M4, shield, y["q"], column["in"].y1 + 0.8)
+            via(shield, strap_y, M3, M4)
 
     # latch supplies
     terminals = latches[0]["vdd"] + latches[1]["vdd"]
@@ -717,6 +726,7 @@ def divider(columns):
     for pins, column in ((latches[0], columns[0]), (latches[1], columns[3])):
         x = column["vss_top"].x1 - 0.2 if column is columns[0] else column["vss_top"].x0 + 0.2
         wire(M1, [(x, pins["vss"]["bottom"].cy), (x, column["vss_top"].cy)], 0.33)
+        via(x, strap_y, M1, M3)
 
     # clock coupling caps and clock bias
     cap_w, cap_l, _ = SIZE["divider", "xccp"]
@@ -797,15 +807,20 @@ def main(path):
             pins = quad(qplan, quad_top)
             x = pins["vdd"]["left"].cx
             wire(M1, [(x, pins["vdd"]["top"].cy), (x, dnw_bottom + 0.3)], 0.33)
+            for name in ("shield_0", "shield_1", "shield_2"):
+                via(x, pins[name].cy, M1, M3)
             quads.append({name: C.glob(box) for name, box in pins.items() if isinstance(box, Rect)})
 
-    # LO lines from the drivers to the quad gates, all of one length
+    # LO lines from the drivers to the quad gates, all of one length, between shields at VDD
     lowest = min(quads[0]["lop"].cy, quads[0]["lon"].cy)
     for index, column in enumerate(columns):
         x, y = column["out"]
         bus = quads[index // 2]["lop" if index in (0, 3) else "lon"]
         vline(M4, x, y, lowest)
         via(x, bus.cy, M3, M4)
+        for shield in (x - SHIELD, x + SHIELD):
+            vline(M4, shield, y, lowest)
+            via(shield, dnw["bottom"].cy, M1, M4)
         C.label(gates[index], M4, x, (y + lowest) / 2)
 
     divider(columns)
