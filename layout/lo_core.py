@@ -534,13 +534,15 @@ def quad(plan, top):
         gx = unit["gates"][0] - 0.1
         dx = unit["drains"][len(unit["drains"]) // 2]
         sx = unit["sources"][len(unit["sources"]) // 2]
+        # Every stub runs to the farthest bus of its pair, so both nets of a pair carry
+        # the same stub length.
         via(gx, unit["g"].cy, M1, M2)
-        vline(M2, gx, unit["g"].cy, bus[gate])
+        vline(M2, gx, unit["g"].cy, bus["lop"])
         via(gx, bus[gate], M2, M3)
-        vline(M2, dx, unit["d"].cy, bus[drain])
+        vline(M2, dx, unit["d"].cy, bus["ifp"])
         via(dx, bus[drain], M2, M3)
         via(sx, unit["s"].cy, M1, M2)
-        vline(M2, sx, unit["s"].cy, bus[source])
+        vline(M2, sx, unit["s"].cy, bus["fn"])
         via(sx, bus[source], M2, M3)
         x = snap(x + plan["unit"] + QUAD_GAP)
     pins["bottom"] = bus["fn"] - 0.2
@@ -687,7 +689,7 @@ def divider(columns):
 
     # The I latch's QB reaches the Q latch's DB over met4 on a track of its own, because
     # the four crossings cannot all be made on met3 with met2 jogs.
-    extra = snap(y["db"] - TRACK)
+    extra = snap(y["db"] - 2 * TRACK)
     for x, first, second in ((jog["i_q"], "q", "d"), (jog["i_d"], "d", "qb"), (jog["i_db"], "db", "q")):
         via(x, y[first], M2, M3)
         vline(M2, x, y[first], y[second])
@@ -711,6 +713,15 @@ def divider(columns):
     # grounded on a strap just above the input caps
     strap_y = snap(columns[0]["in"].y1 + 2.0)
     strap = C.rect(M3, lo_x[0] - 1.5, strap_y - 0.3, lo_x[3] + 1.5, strap_y + 0.3)
+
+    # shields above and below the channel tracks, so every track has two neighbours
+    shields = (snap(y["q"] + TRACK), snap(y["db"] - TRACK))
+    for shield_y in shields:
+        hline(M3, lo_x[0] - 1.2, lo_x[3] + 1.2, shield_y)
+    for x in (lo_x[0] - 1.2, lo_x[3] + 1.2):
+        vline(M2, x, shields[0], strap_y)
+        for level in shields + (strap_y,):
+            via(x, level, M2, M3)
     for x, net, column in zip(lo_x, ("q", "qb", "qb", "q"), columns):
         via(x, y[net], M3, M4)
         vline(M4, x, y["q"], column["in"].y1 - 0.5)
