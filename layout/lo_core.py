@@ -59,7 +59,7 @@ M2, VIA2, M3, VIA3, M4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20),
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 METALS = [M1, M2, M3, M4]
 CUTS = {M2: VIA1, M3: VIA2, M4: VIA3}
-WIRE = {LI: 0.17, M1: 0.26, M2: 0.3, M3: 0.4, M4: 0.4}
+WIRE = {M1: 0.26, M2: 0.3, M3: 0.4, M4: 0.4}
 GRID = 0.005
 
 
@@ -97,10 +97,9 @@ class Canvas:
         return snap(ox + sx * x), snap(oy + sy * y)
 
     @contextmanager
-    def frame(self, dx=0.0, dy=0.0, mirror_x=False, mirror_y=False):
+    def frame(self, dx=0.0, dy=0.0, mirror_x=False):
         ox, oy, sx, sy = self.frames[-1]
-        self.frames.append((ox + sx * dx, oy + sy * dy,
-                            -sx if mirror_x else sx, -sy if mirror_y else sy))
+        self.frames.append((ox + sx * dx, oy + sy * dy, -sx if mirror_x else sx, sy))
         try:
             yield
         finally:
@@ -158,10 +157,6 @@ def via(x, y, low, high):
     for index in range(first + 1, last + 1):
         half = CUT[METALS[index]] / 2
         C.grect(CUTS[METALS[index]], Rect(x - half, y - half, x + half, y + half))
-
-
-def label(text, layer, box):
-    C.label(text, layer, box.cx, box.cy)
 
 
 # devices, in the current frame
@@ -240,9 +235,9 @@ def mos_size(w, l, nf, wmax):
 
 
 def res_high_po(x, y, w, l, segments=1, space=1.0):
-    """Poly resistor of high-res poly, drawn as series segments side by side, bodies vertical.
+    """High-resistance poly resistor as series segments side by side, bodies vertical.
 
-    Returns the two end terminals (met1) and the links between segments are drawn here.
+    Returns the met1 terminals of its two ends.
     """
     length = snap(l / segments)
     head = 2.1
@@ -321,7 +316,6 @@ def ring(x0, y0, x1, y1, kind, width=0.41, well=True):
     return dict(zip(("bottom", "top", "left", "right"), sides))
 
 
-
 def hline(layer, x0, x1, y, width=None):
     wire(layer, [(x0, y), (x1, y)], width)
 
@@ -362,7 +356,10 @@ def buffer_plan():
 
 
 def buffer_column(plan):
-    """One lobuf chain above its driver PMOS, in the column's own frame (top edge at y = 0)."""
+    """One lobuf chain down to its driver PMOS, in the column's own frame (top edge at y = 0).
+
+    The driver NMOS sits apart, in the deep n-well below the four columns.
+    """
     pins = {}
 
     # input cap and feedback resistor
@@ -494,18 +491,25 @@ QUAD_NETS = {"xpp": ("lop", "ifp", "fp"), "xpn": ("lon", "ifn", "fp"),
 QUAD_GAP = 0.7
 
 
+def quad_unit(name):
+    """Half of one switch: its sizes, its length and its finger width."""
+    w, l, nf = SIZE["quad", name]
+    length, wf = mos_size(w / 2, l, nf // 2, w / nf)
+    return (w / 2, l, nf // 2), length, wf
+
+
 def quad_plan():
-    w, l, nf = SIZE["quad", "xpp"]
-    unit, wf = mos_size(w / 2, l, nf // 2, w / nf)
+    units = [quad_unit(name) for name in QUAD_ORDER]
+    wf = max(unit[2] for unit in units)
+    l = SIZE["quad", "xpp"][1]
     dummy, _ = mos_size(wf, l, 1, wf)
-    width = snap(2 * (RING + 0.35 + dummy + QUAD_GAP) + 8 * unit + 7 * QUAD_GAP)
-    return {"unit": unit, "wf": wf, "dummy": dummy, "width": width}
+    width = snap(2 * (RING + 0.35 + dummy + QUAD_GAP) + sum(unit[1] for unit in units) + 7 * QUAD_GAP)
+    return {"wf": wf, "l": l, "dummy": dummy, "width": width}
 
 
 def quad(plan, top):
     """Quad in its own frame, from x = 0 to plan width; buses above (gates, IF) and below (folds)."""
-    w, l, nf = SIZE["quad", "xpp"]
-    wf = plan["wf"]
+    wf, l = plan["wf"], plan["l"]
     pitch = 0.9
     # each gate bus lies between two shields at VDD
     levels = ["shield_0", "lop", "shield_1", "lon", "shield_2", "ifp", "ifn"]
@@ -529,7 +533,8 @@ def quad(plan, top):
                 C.rect(M1, min(edge, bar.x0), bar.y0, max(edge, bar.x1), bar.y1)
             x = snap(x + plan["dummy"] + QUAD_GAP)
             continue
-        unit = mos("p", x, y, w / 2, l, nf // 2, wf)
+        sizes, length, unit_wf = quad_unit(name)
+        unit = mos("p", x, y, *sizes, unit_wf)
         gate, drain, source = QUAD_NETS[name]
         gx = unit["gates"][0] - 0.1
         dx = unit["drains"][len(unit["drains"]) // 2]
@@ -544,8 +549,7 @@ def quad(plan, top):
         via(sx, unit["s"].cy, M1, M2)
         vline(M2, sx, unit["s"].cy, bus["fn"])
         via(sx, bus[source], M2, M3)
-        x = snap(x + plan["unit"] + QUAD_GAP)
-    pins["bottom"] = bus["fn"] - 0.2
+        x = snap(x + length + QUAD_GAP)
     return pins
 
 
@@ -563,8 +567,9 @@ def latch_size(name):
 def latch(tracks, ck_upper):
     """CML latch in its own frame: x = 0 on the side facing the other latch, growing outward.
 
-    tracks holds the local y of the channel tracks q, qb, d, db (met3, above the ring) and
-    ckp, ckn, nb (inside the ring). ck_upper names the clock pair device on the upper clock track.
+    tracks holds the local y of the channel tracks q, qb, d and db (met3, above the ring); the
+    latch adds the clock and tail-bias tracks inside the ring. ck_upper names the clock pair
+    device whose gate goes to the upper clock track.
     """
     pins = {}
     res_w, res_l, _ = SIZE["latch", "xrlp"]
@@ -648,8 +653,6 @@ def latch(tracks, ck_upper):
         vline(M2, x, bar.cy, devices[name]["d"].cy)
 
     pins["right"] = right + RING
-    for net in ("q", "qb", "d", "db"):
-        pins[net] = tracks[net]
     return pins
 
 
@@ -712,7 +715,7 @@ def divider(columns):
     # LO lines down to the buffer inputs, all starting on the top track, between shields
     # grounded on a strap just above the input caps
     strap_y = snap(columns[0]["in"].y1 + 2.0)
-    strap = C.rect(M3, lo_x[0] - 1.5, strap_y - 0.3, lo_x[3] + 1.5, strap_y + 0.3)
+    C.rect(M3, lo_x[0] - 1.5, strap_y - 0.3, lo_x[3] + 1.5, strap_y + 0.3)
 
     # shields above and below the channel tracks, so every track has two neighbours
     shields = (snap(y["q"] + TRACK), snap(y["db"] - TRACK))
@@ -771,7 +774,7 @@ def main(path):
 
     # buffer columns and their drivers
     columns = []
-    for (dx, mirror), name in zip(frames, names):
+    for dx, mirror in frames:
         with C.frame(dx, 0, mirror_x=mirror):
             pins = buffer_column(plan)
             drive_top = snap(pins["bottom"] - 0.18 - 4.6 - 2.2)
@@ -811,7 +814,6 @@ def main(path):
     # quads, each under its pair of columns
     qplan = quad_plan()
     quad_top = snap(dnw_bottom - 1.4)
-    pair = snap(2 * width - RING)
     quads = []
     for dx, mirror in ((-1.0 - qplan["width"], False), (1.0 + qplan["width"], True)):
         with C.frame(dx, 0, mirror_x=mirror):
