@@ -137,6 +137,8 @@ Budgets at tt
      - 6.0 mA
    * - mixer transconductors, four at about 1.0 mA
      - 4.0 mA
+   * - quad switches' DC, four folding nodes at about 0.5 mA
+     - 2.0 mA
    * - divider
      - 2.2 mA
    * - LO buffers
@@ -146,7 +148,7 @@ Budgets at tt
    * - bias, both cores and the replicas
      - 0.8 mA
    * - total
-     - 19.5 mA against 25 mA
+     - 21.5 mA against 25 mA
 
 Gain spread over the five corners, highest less lowest, 3.3 dB planned against 4 dB: the bias
 error on the LNA and the mixer together 0.8 dB (they move the same way at the same corner), the

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by reading and
 hand calculation. A second reading of the plan added R10 and R11, and R12 came from the first
-circuit. Each row gives the failing
-case, its severity, what we did about it and the test or run that now covers it.
+circuit. R13 to R15 came from running the first circuit at the crossings and over mismatch, and
+R16 to R19 from a reading of the revised plan by hand. R20 to R26 came from a fresh reading of
+the revised plan (Architecture), given only the specification and the plan, with hand
+calculation and small ngspice decks of the reviewer's own at the five corners. Each row gives
+the failing case, its severity, what we did about it and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +109,100 @@ case, its severity, what we did about it and the test or run that now covers it.
        IB_DIV from 60 to 150 uA and 1.2 to 2.2 mA of gate charge gave a loop gain of 19 to 45,
        crossover at 160 to 450 MHz and 70 to 84 degrees of phase margin.
      - not yet in CI: pending ``vlow_loop_stability``; the irr and chain benches run through it
+   * - R13
+     - ff, 1.62 V, 125 C, low R and C: chain gain 20.2 dB against 29.3 dB at tt (mixer 4.85 dB,
+       LNA 15.3 dB), IF common mode 0.228 V, no start-up figure, 23 uA with EN low. The
+       reference's gm was 0.30 mS there against 0.40 mS at tt, DIBL moved the transconductors'
+       ratio from 26.6 to 20.0, and the quad gates fell over about 400 ps.
+     - high
+     - Fifth locked corner ff_hot. Long-channel constant-gm reference, cascoded transconductors
+       with a drain-matched replica, EN clamps on every bias line, gate drive sized at ff_hot.
+     - ``conv_gain``, goal ``gain_spread_db``, ``bias_startup`` and ``powerdown_current`` at
+       ff_hot
+   * - R14
+     - Mismatch: 16 chain draws at tt gave 15.1 to 26.1 mA and 24.8 to 30.4 dB; of 20 irr draws
+       at ss_cold one stopped dividing and two rejected the image by 26.1 and 27.2 dB.
+     - high
+     - sigma(I)/I of 3 % or less on every bias output; the divider divides at ss_cold with its
+       current 30 % low.
+     - own rows ``conv_gain_draws``, ``conv_gain_sigma``, ``supply_current_draws``,
+       ``image_rejection_cold``
+   * - R15
+     - The VLOW loop is a feedback amplifier with no stability row.
+     - medium
+     - Locked row at the idle operating point, and an own row from a current step with LO2
+       running.
+     - ``vlow_stability`` (vlow bench)
+   * - R16
+     - A square-law constant-gm current follows 1/(mu Cox R^2): a 100 uA design gives about
+       54 uA at ss_cold and 196 uA at ff_hot, so a divider fed from it stops at ss_cold.
+     - high
+     - IB_DIV follows a V/R law in the latch loads' poly; the bias bench's start-up window
+       follows each law per corner.
+     - bias bench at five corners; ``function`` and ``conv_gain`` at ss_cold
+   * - R17
+     - The five-corner spread budget summed to exactly 4.0 dB, and about 5 dB with a 10 % gm
+       error and eta moving with the switch current.
+     - high
+     - gm times Rref aimed within 3 %; the LNA's and mixer's bias errors as one line; budget
+       3.3 dB.
+     - goal ``gain_spread_db``; make crossings
+   * - R18
+     - With LO2 idle the VLOW loop's second pole loses the drivers' gate charge, and its margin
+       falls to about 35 to 42 degrees.
+     - high
+     - A standing current of about 0.5 mA into VLOW.
+     - ``vlow_stability`` at five corners
+   * - R19
+     - The CPU budget left out the third planted fault and undercounted the model.
+     - medium
+     - All faults and the model counted, about 100 CPU-minutes.
+     - the README's CPU time of the whole CI run
+   * - R20
+     - The last buffer NMOS pulls the quad gates down with VDD less VLOW, which is the switch's
+       own Vsg. With switches at a gm/ID of 12 to 14 this is 0.43 V at ff_hot, where an L 0.15
+       NMOS carries about 0.09 uA/um even with its body tied, so a 60 ps fall would need tens of
+       thousands of um. VLOW rises from 0.88 to 1.19 V there.
+     - high
+     - Switches at a moderate gm/ID, so their Vsg leaves the driver real drive, and the current
+       split kept by the folding tank and the switch current instead.
+     - quad gate fall at ff_hot, ss_hot and tt (lo bench run); ``mixer_gain`` at ff_hot
+   * - R21
+     - A long-channel beta multiplier (L 2 um, S 4, body tied) alone holds gm times R of an
+       L 0.18 transconductor only to 0.93 to 1.08 of tt (60/0.18) or 0.87 to 1.18 (20/0.18),
+       which alone takes 1.3 to 2.7 dB of the spread.
+     - high
+     - Measure gm times Rref of a transconductor copy and an LNA finger copy on the bias bench
+       at every corner and crossing; a gm servo on an L 0.18 replica where the simple core
+       misses.
+     - bias bench figures; goal ``gain_spread_db``; make crossings
+   * - R22
+     - With LO2 running the drivers dump about 2.6 mA into VLOW, so the shunt carries about
+       3.1 mA against 0.5 mA idle; a loop with 45 degrees at idle could fall to 9 to 22 degrees.
+     - medium
+     - Design for 45 degrees at both points; the vlow bench also prints the margin with the
+       running current injected, and an own row reads it from a current step with LO2 running.
+     - ``vlow_stability``; own row on the step
+   * - R23
+     - 2 um^2 mirror devices and a 20 um^2 pair give 4 to 4.5 % sigma per output and 6 to 7 %
+       through the chain of mirrors.
+     - medium
+     - About 11 um^2 or more per mirror device and 27 um^2 or more for the pair's small device.
+     - own rows over 20 draws at tt
+   * - R24
+     - With the switch current following IB_DIV, eta spans 0.81 at ss_hot to 0.89 at ff_cold,
+       0.89 dB of spread against a 0.5 dB line.
+     - medium
+     - Switch current and folding tank sized for eta at ss_hot.
+     - ``mixer_gain`` at ss_hot; goal ``gain_spread_db``
+   * - R25
+     - The current budget left out the switches' DC, 2.0 mA for the four folding nodes.
+     - low
+     - Added: 21.5 mA against 25 mA.
+     - ``supply_current``, ``supply_current_draws``
+   * - R26
+     - A threshold-referenced V/R loop that stacks two Vgs and a PMOS saturation voltage needs
+       about 1.9 V at ss_cold with a 10/1 device.
+     - low
+     - A loop with a single Vgs in its stack.
+     - bias bench at ss_cold
