@@ -100,3 +100,52 @@ Switch current under the replica ratio
 
 The switch current came out about 25 % under the replica ratio, because the folding node sits
 about 25 mV below VDD (the coil's series loss). The replica current was raised to suit.
+
+Poly resistor implant against a guard ring
+------------------------------------------
+
+The first LO core layout failed psdm.1 (0.38 um) in the KLayout deck: the feedback resistor's
+p+ implant ended 0.155 um from the corner of the NMOS guard ring's implant. The buffer column
+now leaves 1.2 um between the resistor's poly and the top of the rings.
+
+NMOS implants of neighbouring latch devices
+-------------------------------------------
+
+The latch's first row had 0.6 um between diffusions, so the two n+ implants, each 0.125 um
+wider than its diffusion, were 0.35 um apart and failed nsdm.1. The gap is now 0.7 um.
+
+Via pads wider than the tracks
+------------------------------
+
+Square via pads (0.49 um on met3, 0.37 um on met2) stood out of the 0.4 um met3 tracks and the
+0.3 um met2 stubs, and two pads side by side left notches that failed m2.2 and m3.2 in both
+decks. Each pad now has the width of its wire across it and takes its area along it. In the
+same run, a load resistor's stub landed 0.22 um from a drain stub on the same track and their
+via2 cuts failed via2.2, so the load's stub now leaves from the end of its terminal.
+
+Crossing jogs of the divider
+----------------------------
+
+The four met2 jogs that cross the latches' outputs over to the other latch's inputs were
+0.8 um apart, which left 0.2 um between the 0.6 um met3 pads and failed m3.2. They are now
+1.0 um apart. The four crossings cannot all be made on met3 with met2 jogs (each wants the
+track of the next one to end first), so the I latch's QB reaches the Q latch's DB over met4.
+
+Resized cells broke the mirror and the feedback resistor
+--------------------------------------------------------
+
+A trial with wider devices in every cell failed licon.2 and ct.2 on the middle guard ring of
+the buffer columns, because a column width that was an odd multiple of 5 nm put the mirrored
+columns half a grid step apart and their shared ring's contacts overlapped. The column width
+is now rounded up to 10 nm, and ring contacts stay out of the corners. The same trial failed
+LVS: a 24 um feedback resistor was drawn in three segments, so one end sat at the top, and the
+lane that brings the other end down shorted the middle segment. The resistor is now drawn in
+an even number of segments, so both ends are at the bottom.
+
+LVS and the estimated wire loads
+--------------------------------
+
+The lo_core schematic still holds the ideal wire-load capacitors (cwip to cwifqn), and LVS
+refuses ideal elements, so signoff/lo_core.toml fails LVS with them. The layout was matched
+against a copy of the schematic without those lines, in a scratch configuration under build/.
+The capacitors go once the extracted core is simulated in the chain benches.

@@ -25,9 +25,9 @@ def main(gds, png, width=1000):
         node.visible = (node.source_layer, node.source_datatype) in shown
         iterator.next()
 
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
-    view.save_image(png, width, height)
+    view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
 
 
 if __name__ == "__main__":

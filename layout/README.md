@@ -1,0 +1,80 @@
+# LO core layout
+
+The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
+layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
+LO buffer chains and both switching quads, and it measures 63.6 by 147.3 um (9374 um2). The
+picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
+
+![LO core](../doc/lo_core_layout.png)
+
+## Floorplan
+
+From the top down:
+
+* The clock coupling caps (LO2P and LO2N on their top plates) with the two clock bias
+  resistors between them.
+* The divider: the I latch left of the centre line and the Q latch as its mirror image on the
+  right. Each latch has its two loads on top, then a channel of met3 tracks (Q, QB, D, DB), then
+  its NMOS in one p-tap guard ring: data and cross-coupled pairs, the clock pair and the tail.
+  The clock and tail-bias (NB) tracks run across both latches inside the rings. The crossing
+  that closes the divide-by-two loop sits on the centre line.
+* The four buffer inputs (MIM), then the feedback resistors, then four buffer columns side by
+  side in the order ip, in, qn, qp. Each column has its PMOS in an n-tap ring on one side and
+  its NMOS in a p-tap ring on the other, stages going down, with the stage-to-stage wiring in
+  the gap between the rings. Neighbouring columns are mirror images and share their rings.
+* One deep n-well under the four columns with the four driver NMOS, each in its own p-tap ring
+  at VLOW, and an n-well and n-tap ring at VDD around the well.
+* Quad I under the ip and in columns and quad Q, its mirror image, under qn and qp. Each quad is
+  one row of half switches in the order pp, pn, np, nn, nn, np, pn, pp with a dummy at each end,
+  so every switch has its centroid in the middle of the row. Gate and IF buses lie above the
+  row and the fold buses below it.
+
+## LO lines
+
+Every LO line is a straight met4 line with a grounded met4 shield on each side. The four lines
+from the divider start on the top channel track and end on the buffer input caps, and the
+four lines from the drivers start at the driver drains and end on the lower gate bus, so
+the lines of each group have one length. Inside the quads every stub runs to the farther bus
+of its pair, and each gate bus lies between two shields at VDD. The extracted wiring
+capacitance of the LO nets (signoff extract, Magic, capacitance to every other net) is:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| ip | 38.19 | gip | 44.12 |
+| in | 38.38 | gin | 43.89 |
+| qp | 38.19 | gqp | 44.12 |
+| qn | 38.06 | gqn | 43.89 |
+
+## Ports
+
+Every port and the inner nets ip, in, qp, qn, gip, gin, gqp and gqn are labelled in the top
+cell.
+
+| Port | Metal | Where |
+|---|---|---|
+| VDD | met1 | n-tap ring of the deep n-well, joined to every PMOS ring |
+| VDD_DIV | met1 | strap over the latch loads |
+| VSS | met3 | strap under the buffer columns, joined to the latch rings |
+| EN | met3 | strip across the columns at the enable row |
+| LO2P, LO2N | met4 | top plates of the clock coupling caps |
+| NB | met3 | tail-bias track |
+| VCK | met1 | link between the clock bias resistors |
+| VLOW | met3 | strap over the driver rings |
+| FIP, FIN, FQP, FQN | met3 | fold buses under the quads |
+| IFIP, IFIN, IFQP, IFQN | met3 | IF buses above the quads |
+
+## Sizes
+
+The device sizes stand in a table at the top of lo_core.py, one line a device, as in the cells'
+netlists. When the cells are resized, that table is updated and the script rerun. Widths and
+finger counts move the rows, columns and rings, and the floorplan follows. A device added to a
+cell needs a place and wiring in the script. Wide devices are split into fingers of at most
+4 um (buffer PMOS and drivers), 2 um (buffer NMOS) or 2.5 um (latch), which LVS merges back.
+
+## Checks
+
+With the layout built, `signoff run signoff/lo_core.toml --only drc,lvs` gives no DRC error in
+the KLayout deck or Magic's full rules. LVS matches once the schematic is without its estimated
+wire-load capacitors (cwip to cwifqn), which are ideal elements that LVS refuses. Until they are
+removed from the schematic, the match was run with a copy of the schematic without them. The lo
+bench and its quadrature row wait for benches/lo.sp.
