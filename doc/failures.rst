@@ -149,3 +149,15 @@ The lo_core schematic still holds the ideal wire-load capacitors (cwip to cwifqn
 refuses ideal elements, so signoff/lo_core.toml fails LVS with them. The layout was matched
 against a copy of the schematic without those lines, in a scratch configuration under build/.
 The capacitors go once the extracted core is simulated in the chain benches.
+
+Smaller cells moved the ties under the latch
+--------------------------------------------
+
+A trial with smaller devices in every cell failed LVS twice. The met2 line that ties the
+divider's track shields down to VSS sat just outside the outer LO line, and with narrower
+buffer columns that line moved inside the I latch, where it shorted the sense, hold and tail
+nets of both latches to VSS. The tie now stays outside both the LO line and the latch's ring.
+The quads, now wider than the four columns, also reached past the deep n-well, whose n-tap
+ring carries VDD to them, so their wells floated. The deep n-well is now at least as wide as
+the quads. In the same trial, a load resistor's stub came 0.115 um from the drain stub of the
+same net (m2.2), so each load is now centred on that drain stub and one met2 line serves both.

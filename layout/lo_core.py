@@ -616,9 +616,11 @@ def latch(tracks, ck_upper):
     # loads above the channel
     res_y = snap(tracks["q"] + 0.9 + 2.1)
     loads = {}
+    # Each load sits centred on the drain stub of the device below it, so one met2 line
+    # joins the load, its track and the drain.
     for name, over in (("xrln", "xdp"), ("xrlp", "xhn")):
-        rx = snap(devices[over]["box"].cx - res_w / 2)
-        loads[name] = res_high_po(rx, res_y, res_w, res_l)
+        drains = devices[over]["drains"]
+        loads[name] = res_high_po(snap(drains[len(drains) // 2] - res_w / 2), res_y, res_w, res_l)
     pins["vdd"] = [loads[name][1] for name in loads]
     pins["top"] = snap(res_y + res_l + 2.1 + 0.2)
 
@@ -635,8 +637,8 @@ def latch(tracks, ck_upper):
         dev = devices[name]
         stub(dev["gates"][0] - 0.1, dev["g"].cy, gate_net[name], M1)
         stub(dev["drains"][len(dev["drains"]) // 2], dev["d"].cy, drain_net[name])
-    stub(loads["xrln"][0].x1 - 0.3, loads["xrln"][0].cy, "qb", M1)
-    stub(loads["xrlp"][0].x1 - 0.3, loads["xrlp"][0].cy, "q", M1)
+    stub(loads["xrln"][0].cx, loads["xrln"][0].cy, "qb", M1)
+    stub(loads["xrlp"][0].cx, loads["xrlp"][0].cy, "q", M1)
     for name in ("xckp", "xckn"):
         dev = devices[name]
         stub(dev["gates"][0] - 0.1, dev["g"].cy, "ck_upper" if name == ck_upper else "ck_lower", M1)
@@ -714,14 +716,16 @@ def divider(columns):
 
     # LO lines down to the buffer inputs, all starting on the top track, between shields
     # grounded on a strap just above the input caps
+    ties = (min(lo_x[0] - 1.2, outer_i - 0.6), max(lo_x[3] + 1.2, outer_q + 0.6))
     strap_y = snap(columns[0]["in"].y1 + 2.0)
-    C.rect(M3, lo_x[0] - 1.5, strap_y - 0.3, lo_x[3] + 1.5, strap_y + 0.3)
+    C.rect(M3, ties[0] - 0.3, strap_y - 0.3, ties[1] + 0.3, strap_y + 0.3)
 
-    # shields above and below the channel tracks, so every track has two neighbours
+    # shields above and below the channel tracks, so every track has two neighbours; they
+    # are tied down outside the latches and outside the LO lines
     shields = (snap(y["q"] + TRACK), snap(y["db"] - TRACK))
     for shield_y in shields:
-        hline(M3, lo_x[0] - 1.2, lo_x[3] + 1.2, shield_y)
-    for x in (lo_x[0] - 1.2, lo_x[3] + 1.2):
+        hline(M3, *ties, shield_y)
+    for x in ties:
         vline(M2, x, shields[0], strap_y)
         for level in shields + (strap_y,):
             via(x, level, M2, M3)
@@ -791,8 +795,10 @@ def main(path):
                       "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top}
             columns.append(column)
 
-    # deep n-well under the four drivers
+    # deep n-well under the four drivers, at least as wide as the quads below it
+    qplan = quad_plan()
     right = snap(left + 4 * width - 3 * RING)
+    left, right = min(left, -1.0 - qplan["width"]), max(right, 1.0 + qplan["width"])
     dnw_top = snap(columns[0]["top"] + 0.35 + RING + 1.45)
     dnw_bottom = snap(columns[0]["vlow"].y0 - 0.04 - 1.45)
     dnw = deep_well(left, dnw_bottom, right, dnw_top)
@@ -812,7 +818,6 @@ def main(path):
             via(x, vlow_y, M1, M3)
 
     # quads, each under its pair of columns
-    qplan = quad_plan()
     quad_top = snap(dnw_bottom - 1.4)
     quads = []
     for dx, mirror in ((-1.0 - qplan["width"], False), (1.0 + qplan["width"], True)):
