@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 63.6 by 147.3 um (9374 um2). The
+LO buffer chains and both switching quads, and it measures 63.8 by 147.3 um (9402 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -40,10 +40,10 @@ capacitance of the LO nets (signoff extract, Magic, capacitance to every other n
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.19 | gip | 44.12 |
-| in | 38.38 | gin | 43.89 |
-| qp | 38.19 | gqp | 44.12 |
-| qn | 38.06 | gqn | 43.89 |
+| ip | 38.15 | gip | 44.12 |
+| in | 38.32 | gin | 43.89 |
+| qp | 38.14 | gqp | 44.12 |
+| qn | 38.00 | gqn | 43.89 |
 
 ## Ports
 
