@@ -31,7 +31,8 @@ From the top down:
 
 ## LO lines
 
-Every LO line is a straight met4 line with a grounded met4 shield on each side. The four lines
+Every LO line is a straight met4 line with a met4 shield on each side, tied to VSS between the
+divider and the buffers and to VDD between the drivers and the quads. The four lines
 from the divider start on the top channel track and end on the buffer input caps, and the
 four lines from the drivers start at the driver drains and end on the lower gate bus, so
 the lines of each group have one length. Inside the quads every stub runs to the farther bus
@@ -70,6 +71,7 @@ netlists. When the cells are resized, that table is updated and the script rerun
 finger counts move the rows, columns and rings, and the floorplan follows. A device added to a
 cell needs a place and wiring in the script. Wide devices are split into fingers of at most
 4 um (buffer PMOS and drivers), 2 um (buffer NMOS) or 2.5 um (latch), which LVS merges back.
+The quad switches keep the finger width of their netlist.
 
 ## Checks
 
