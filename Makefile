@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout layout-plot clean
+.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout layout-plot pex clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -55,7 +55,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -64,6 +64,11 @@ signoff: $(PYTHON)
 # drawn LO core; the plot needs the klayout module, which the venv does not carry
 layout: $(PYTHON)
 	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
+
+# the benches again on the extracted core, at every corner
+pex: $(PYTHON) layout
+	signoff sim signoff/lo_core.toml lo
+	signoff sim $(CONFIG) chain irr --samples 0
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/lo_core.gds doc/lo_core_layout.png
