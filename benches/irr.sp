@@ -25,14 +25,18 @@ vsin ifin_q ifin 0
 vsqp ifqp_q ifqp 0
 vsqn ifqn_q ifqn 0
 
-xbias vdd 0 en ib_lna vb_mix ib_div bias
-xmixi vdd 0 rfp rfn fip fin ifip ifin vb_mix mixer
-xmixq vdd 0 rfp rfn fqp fqn ifqp ifqn vb_mix mixer
+xbias vdd 0 en ib_lna vb_mix vc_mix ib_div bias
+xmixi vdd 0 rfp rfn fip fin ifip ifin vb_mix vc_mix mixer
+xmixq vdd 0 rfp rfn fqp fqn ifqp ifqn vb_mix vc_mix mixer
 xlobias vddlob 0 en ib_div vck vlow lo_bias
 xlo vddlo vdddiv 0 en lo2p lo2n ib_div vck vlow fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_core
 
 * the LNA's bias output, loaded by its own reference
-xlnaref ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnaref1 ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnaref2 ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnaref3 ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnaref4 ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnaref5 ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 xloadi ifip ifin if_load
 xloadq ifqp ifqn if_load

@@ -11,7 +11,7 @@ vemf emfp 0 dc 0 ac 1
 xboard emfp 0 rfp rfn 0 board
 
 * bias cell, with the divider's reference on its other output
-xbias vdd 0 vdd ib_lna vb_mix ib_div bias
+xbias vdd 0 vdd ib_lna vb_mix vc_mix ib_div bias
 xdivref ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LNA on its own ammeter
@@ -22,8 +22,8 @@ xlna vdd_lna 0 rfp rfn outp outn ib_lna lna
 * The ammeters split the output current between LNA and mixers for the output impedance.
 vsp outp mixp 0
 vsn outn mixn 0
-xmixi vdd 0 mixp mixn vdd vdd ifip ifin vb_mix mixer
-xmixq vdd 0 mixp mixn vdd vdd ifqp ifqn vb_mix mixer
+xmixi vdd 0 mixp mixn vdd vdd ifip ifin vb_mix vc_mix mixer
+xmixq vdd 0 mixp mixn vdd vdd ifqp ifqn vb_mix vc_mix mixer
 
 * test current into OUTP and out of OUTN, off until the output impedance run
 iout outn outp dc 0 ac 0

@@ -63,9 +63,14 @@ xrpn4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
 xct OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * gate bias
-* One input finger at the bias cell's 100 uA sets the pair's current density. The 31 kohm
-* feeds cost about 0.07 dB of noise figure.
-xmref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Five input fingers at the bias cell's 500 uA set the pair's current density. Five rather than
+* one bring the reference's own mismatch under 3 % of the pair current. The 31 kohm feeds cost
+* about 0.07 dB of noise figure.
+xmref1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref5 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrbp IB gp VSS sky130_fd_pr__res_high_po w=0.35 l=30
 xrbn IB gn VSS sky130_fd_pr__res_high_po w=0.35 l=30
 .ends lna

@@ -1,6 +1,6 @@
 * LC-folded cascode mixer: transconductor, folding resonators and IF loads
 .include coil.spice
-.subckt mixer VDD VSS INP INN FP FN IFP IFN VB
+.subckt mixer VDD VSS INP INN FP FN IFP IFN VB VC
 
 * input coupling, 1 pF against about 40 fF of gate
 * 10 kohm bias feed: 10 ns with the coupling cap, and 0.3 dB of load on the LNA
@@ -10,10 +10,14 @@ xrbp VB gp VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xrbn VB gn VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * transconductor
-* 20 copies of the bias cell's xm1 (1.5 um at 48 uA), so gm tracks 1/Rref. At a drain near VDD,
-* DIBL lifts each to about 1.4 mA against the replica's 0.95 mA; L 0.18 still gives the most gain.
-xgmp FP gp VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
-xgmn FN gn VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
+* Twice the bias cell's replica, about 1.0 mA each at tt. The cascode holds the drain near the
+* replica's, so DIBL no longer sets the ratio; L 0.18 still gives the most gain.
+xgmp dp gp VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xgmn dn gn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xcasp FP VC dp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xcasn FN VC dn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* local decoupling keeps the cascode gates quiet for the common mode at RF
+xcvc VC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * folding resonators to VDD
 * 12 nH at Q 8 gives about 950 ohm of tank loss; the MIM tops up the device and quad capacitance

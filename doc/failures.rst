@@ -161,3 +161,43 @@ The quads, now wider than the four columns, also reached past the deep n-well, w
 ring carries VDD to them, so their wells floated. The deep n-well is now at least as wide as
 the quads. In the same trial, a load resistor's stub came 0.115 um from the drain stub of the
 same net (m2.2), so each load is now centred on that drain stub and one met2 line serves both.
+
+Constant-gm copies at L 0.18 do not hold gm*Rref
+------------------------------------------------
+
+The constant-gm core now uses an L 4 pair, whose own gm times Rref stays within 0.95 to 0.99
+over the corners. The L 0.18 transconductor copy does not follow it. At a fixed gm/ID of about
+12 at tt its gm/ID runs from 8 at ff_hot (1.74 times the tt current) to 16 at ss_cold (0.6
+times), and gm*Rref of a 60/0.18 copy moves from -11.5 % (ss_cold) to +6.2 % (ff_hot) of its
+tt value. A 30/0.18 copy was worse (-14 % to +9.5 %), so the transconductor went to 60 um at
+the same 1 mA. A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it
+needs a gate offset of about 60 mV against a pair offset of 2 mV, so each replica needs about
+12 um^2 and carries more than one transconductor's current.
+
+A PMOS mirror at L 1 has no headroom at ss_cold
+-----------------------------------------------
+
+pfet_01v8 has a |Vth| of about 1.03 V at L 1 um and 27 C. The first core mirror (16/1 um at
+about 70 uA) needed 1.37 V of gate drive at ss_cold, which left the source device of the
+constant-gm pair 0.16 V and its current 41 % under the law. The V/R mirror lost regulation at
+ss, 1.62 V, -40 C with low passives the same way. The mirrors were made three to four times
+wider, and the core mirror later went to 96/2 um for mismatch at the same gate drive.
+
+Bias mismatch came from the core's PMOS mirror
+----------------------------------------------
+
+Over 20 tt draws the core current moved 3.8 % a sigma with a 48/1 um PMOS mirror and a 14/2 um
+NMOS diode. Four times the NMOS area changed that to 3.5 %, four times the PMOS area to 2.3 %.
+The mirror is now 96/2 um and the pair 28/4 and 112/4 um, which gives 2.0 % for the core.
+
+V/R loop oscillated and re-kicked the core
+-------------------------------------------
+
+The first V/R loop had a diode a quarter the size of the Rdiv mirror device, so the pole at
+its gate line (about 1.6 pF on 0.25 mS, near 25 MHz) sat below the loop's 35 MHz crossover.
+The loop oscillated, the start-up's sense device on the loop's gate line kept the kick on, and
+the constant-gm core sat at 1.7 times its current. The diode now matches the mirror device,
+the amplifier is a long 8/2 um device, and the dominant capacitor is 20 pF. A loop-break .ac
+of the bias cell alone (an exploratory deck, loop opened at the amplifier's gate) then gave 38
+to 52 dB of loop gain, a crossover of 6.5 to 21 MHz and 75 to 85 degrees of phase margin over
+the five corners and the six crossings.
