@@ -26,7 +26,7 @@ vsdiv ib_div ib_div_s 0
 xlna vdd 0 rfp rfn rfop rfon ib_lna_s lna
 xmixi vdd 0 rfop rfon fip fin ifip ifin vb_mix vc_mix mixer
 xmixq vdd 0 rfop rfon fqp fqn ifqp ifqn vb_mix vc_mix mixer
-xlobias vdd 0 en ib_div_s vck vlow lo_bias
+xlobias vdd 0 en ib_div_s vck vlow vlow lo_bias
 xlo vdd vdd 0 en lo2p lo2n ib_div_s vck vlow fip fin fqp fqn ifip ifin ifqp ifqn lo_core
 
 * pins held at one DC level by the board's floating inductor

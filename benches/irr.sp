@@ -28,7 +28,7 @@ vsqn ifqn_q ifqn 0
 xbias vdd 0 en ib_lna vb_mix vc_mix ib_div bias
 xmixi vdd 0 rfp rfn fip fin ifip ifin vb_mix vc_mix mixer
 xmixq vdd 0 rfp rfn fqp fqn ifqp ifqn vb_mix vc_mix mixer
-xlobias vddlob 0 en ib_div vck vlow lo_bias
+xlobias vddlob 0 en ib_div vck vlow vlow lo_bias
 xlo vddlo vdddiv 0 en lo2p lo2n ib_div vck vlow fip fin fqp fqn ifip_q ifin_q ifqp_q ifqn_q lo_core
 
 * the LNA's bias output, loaded by its own reference

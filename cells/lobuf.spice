@@ -20,16 +20,16 @@ xp2 out2 out1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xn2 out2 out1 foot2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfoot2 foot2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* taper of about 2 a stage into the driver's 78 fF (inverter-delay table: fanout 2, 36 ps at
-* tt and 51 ps at ss_hot)
+* taper of about 2.3 a stage into the driver's 130 fF (inverter-delay table: fanout 2, 36 ps
+* at tt and 51 ps at ss_hot)
 xp3 out3 out2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn3 out3 out2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp4 out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xn4 out4 out3 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xp4 out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn4 out4 out3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * quad gate driver: the NMOS returns to VLOW, so the gate swings from VDD down to VLOW.
-* Its gate drive is only VDD - VLOW (about 0.95 V), so it sits in a deep n-well with its body
-* at VLOW and is twice the PMOS; with its body at VSS it hardly conducts.
-xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xn5 OUT out4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* Its gate drive is only VDD - VLOW, the switch's own Vsg (0.78 V at ff, 1.62 V, 125 C), so it
+* sits in a deep n-well with its body at VLOW and is three times the PMOS.
+xp5 OUT out4 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xn5 OUT out4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 .ends lobuf
