@@ -15,12 +15,12 @@ xnck ncb ncb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 
 xcck VCK VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VLOW rail
-* xrep is a seventh of a quad switch and senses VLOW on a line of its own (VSENSE). The switch
-* sources sit about 30 mV below VDD on the folding coils, so a switch carries about 5.6 times
-* xrep's current. The integrator on w holds xrep at IB_DIV and sinks the standing current and
+* xrep is an eighth of a quad switch and senses VLOW on a line of its own (VSENSE). The switch
+* sources sit about 25 mV below VDD on the folding coils and the gates spend part of each
+* period in their edges, so a switch carries about 6.2 times xrep's current at tt. The integrator on w holds xrep at IB_DIV and sinks the standing current and
 * all the gate charge through xshi. The proportional path sets the crossover, and its shunt
 * stays at 0.4 mA whatever the LO does, so the pole at z does not move with the gate charge.
-xrep sa VSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.18 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xrep sa VSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.18 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xsa sa sa VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * proportional path: 220 uA against twice xrep's 100 uA leaves 20 uA in xz
