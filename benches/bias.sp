@@ -2,11 +2,11 @@ PureBandFront bias: start-up from a supply ramp and from EN, power-down current 
 .include ../cells/purebandfront.spice
 .include stimulus.spice
 
-* Typical values at tt, with Rref (two IF load units) at its tt value. Each corner scales
+* Typical values at tt, with Rref (one IF load unit) at its tt value. Each corner scales
 * them by its own Rref: the constant-gm outputs by (rref_tt/Rref)^2, IB_DIV by rref_tt/Rref.
 * A start-up figure is printed only when every final current lies within 0.5 to 2 times its
 * scaled value, so a dead reference never passes.
-.csparam rref_tt=1997
+.csparam rref_tt=998.6
 .csparam ib_lna_typ=500u
 .csparam imix_typ=1.02m
 .csparam ib_div_typ=100u
@@ -39,20 +39,20 @@ vsmon vdd mon 0
 xmonc mon vc_mix mond 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xmon mond vb_mix 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
-* copy of one LNA input finger, its drain following the LNA's
+* copy of one LNA input finger, its drain following the LNA's; gmr_lna_ref is the LNA's own
+* reference finger, at its gate voltage
 blfd lfd 0 v=v(xlna.dp)
 xlfc lfd ib_lna_s 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* the bench's own poly: Rref (two IF load units) and one latch load unit, each on 1 V
+* the bench's own poly: one Rref unit and one latch load unit, each on 1 V
 vrref rref 0 1
-xrref1 rref rrefm 0 sky130_fd_pr__res_high_po w=2.85 l=7.51
-xrref2 rrefm 0 0 sky130_fd_pr__res_high_po w=2.85 l=7.51
+xrref rref 0 0 sky130_fd_pr__res_high_po w=2.85 l=7.51
 vrlat rlat 0 1
 xrlat rlat 0 0 sky130_fd_pr__res_high_po w=2.85 l=4
 
 .save i(vdd) i(vsbias) i(vslna) i(vsdiv) i(vsmon) i(vrref) i(vrlat) v(vc_mix)
 .save @m.xmon.msky130_fd_pr__nfet_01v8[gm] @m.xlfc.msky130_fd_pr__nfet_01v8[gm]
-.save @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmref1.msky130_fd_pr__nfet_01v8[gm]
 .tran 2n 10u 0 2n uic
 
 .control
@@ -109,8 +109,11 @@ let gmmix = @m.xmon.msky130_fd_pr__nfet_01v8[gm]
 let gmlna = @m.xlfc.msky130_fd_pr__nfet_01v8[gm]
 meas tran gm_mix find gmmix at=9.9u
 meas tran gm_lna find gmlna at=9.9u
+let gmref = @m.xlna.xmref1.msky130_fd_pr__nfet_01v8[gm]
+meas tran gm_lnaref find gmref at=9.9u
 let gmr_mix = gm_mix * rref_ohm
 let gmr_lna = gm_lna * rref_ohm
+let gmr_lna_ref = gm_lnaref * rref_ohm
 let ib_div_rlat_mv = div2 * rlat_ohm * 1e3
 meas tran vc_mix_v find v(vc_mix) at=9.9u
 let idlna = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]
@@ -140,6 +143,7 @@ echo "law_high = $&high"
 echo "rref_ohm = $&rref_ohm"
 echo "gmr_mix = $&gmr_mix"
 echo "gmr_lna = $&gmr_lna"
+echo "gmr_lna_ref = $&gmr_lna_ref"
 echo "ib_div_rlat_mv = $&ib_div_rlat_mv"
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_static_ua = $&ipd_static_ua"

@@ -6,13 +6,14 @@ xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * constant-gm core, S = 4
-* L 4 keeps the pair in square law (gm/ID about 7), so gm of xm1 is 1/Rref; 73 uA a branch at
-* tt. xm2 sits in an isolated p-well with its body on its source, out of the gm relation.
-xm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xm2 pg ng sref sref sky130_fd_pr__nfet_01v8 w=112 l=4 nf=8 ad=16.24 as=20.3 pd=116.06 ps=145.08
-* Rref is two of the mixer's IF load units in series, so gm*RL holds over the poly corners
-xrref1 sref rmid VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
-xrref2 rmid VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+* The pair runs at a gm/ID of about 12 at L 4, like the transconductors, so their gm follows
+* the pair's over temperature and process. A pair deeper in square law left the copies 12 %
+* short of gm*Rref at ss_cold. 91 uA a branch at tt.
+* xm2 sits in an isolated p-well with its body on its source, out of the gm relation.
+xm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm2 pg ng sref sref sky130_fd_pr__nfet_01v8 w=448 l=4 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
+* Rref is one of the mixer's IF load units, so gm*RL holds over the poly corners
+xrref sref VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
 * The PMOS mirror dominates the outputs' mismatch, hence L 2 and 192 um^2 a device. Its
 * |Vth| is about 1 V at this length, so it is wide to keep xm2 saturated at 1.62 V and -40 C.
 xm3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
@@ -21,22 +22,22 @@ xm4 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99
 * start-up
 * kick pulls both PMOS gate lines low until both cores carry current (xsense on ng, xsense2
 * on vrr), so neither zero-current state is a DC solution. The weak pull-up is gated by EN.
-xpull kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsense kick ng kmid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense2 kmid vrr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense kick ng kmid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsense2 kmid vrr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick pg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick2 vpg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LNA reference current, 500 uA at tt into five input fingers
-xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=656 l=2 nf=82 ad=95.12 as=97.44 pd=679.78 ps=696.36
+xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=528 l=2 nf=66 ad=76.56 as=78.88 pd=547.14 ps=563.72
 
 * mixer replica
 * Half of one transconductor with the same cascode. Its gate sits on the cascode's drain (a
 * low-voltage cascode mirror), so its drain and the transconductors' share VC_MIX less one Vgs.
-xorep vbx pg VDD VDD sky130_fd_pr__pfet_01v8 w=656 l=2 nf=82 ad=95.12 as=97.44 pd=679.78 ps=696.36
-xcrep vbx vcx rdrain VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
-xgrep rdrain vbx VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=8.9 ps=12.1
+xorep vbx pg VDD VDD sky130_fd_pr__pfet_01v8 w=528 l=2 nf=66 ad=76.56 as=78.88 pd=547.14 ps=563.72
+xcrep vbx vcx rdrain VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xgrep rdrain vbx VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * cascode gate line
 * A narrow diode at one core current sets VC_MIX, which leaves the transconductor drains at

@@ -165,14 +165,18 @@ same net (m2.2), so each load is now centred on that drain stub and one met2 lin
 Constant-gm copies at L 0.18 do not hold gm*Rref
 ------------------------------------------------
 
-The constant-gm core now uses an L 4 pair, whose own gm times Rref stays within 0.95 to 0.99
-over the corners. The L 0.18 transconductor copy does not follow it. At a fixed gm/ID of about
-12 at tt its gm/ID runs from 8 at ff_hot (1.74 times the tt current) to 16 at ss_cold (0.6
-times), and gm*Rref of a 60/0.18 copy moves from -11.5 % (ss_cold) to +6.2 % (ff_hot) of its
-tt value. A 30/0.18 copy was worse (-14 % to +9.5 %), so the transconductor went to 60 um at
-the same 1 mA. A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it
-needs a gate offset of about 60 mV against a pair offset of 2 mV, so each replica needs about
-12 um^2 and carries more than one transconductor's current.
+The first constant-gm core had a 28/4 um pair at a gm/ID of about 7, deep enough in square law
+that its own gm times Rref stayed within 0.95 to 0.99 over the corners. The L 0.18 copies did
+not follow. A 60/0.18 transconductor copy at 1 mA lost 11.9 % of its tt gm*Rref at ss_cold and
+gained 6.2 % at ff_hot, and the chain's gain spread came to 4.3 dB. The copies run at a gm/ID
+of about 12, where gm goes roughly as I^0.7 rather than I^0.5, so the 0.6 times tt current at
+ss_cold cost them more gm than it cost the pair. The pair is now 112/4 and 448/4 um at the
+copies' gm/ID, and Rref is one IF load unit so that the branch current stays near 90 uA. The
+copy then holds -5.2 % to +2.0 % over the five corners. A 30/0.18 transconductor tracked no
+better (-14 % to +9.5 % with the first core) and gave 3 dB less mixer gain, so it stayed at 60
+um. A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it needs a gate
+offset of about 60 mV against a pair offset of 2 mV, so each replica needs about 12 um^2 and
+carries more than one transconductor's current.
 
 A PMOS mirror at L 1 has no headroom at ss_cold
 -----------------------------------------------
@@ -188,7 +192,8 @@ Bias mismatch came from the core's PMOS mirror
 
 Over 20 tt draws the core current moved 3.8 % a sigma with a 48/1 um PMOS mirror and a 14/2 um
 NMOS diode. Four times the NMOS area changed that to 3.5 %, four times the PMOS area to 2.3 %.
-The mirror is now 96/2 um and the pair 28/4 and 112/4 um, which gives 2.0 % for the core.
+The mirror is now 96/2 um, and with the final 112/4 and 448/4 um pair the core current moves
+1.7 % a sigma.
 
 V/R loop oscillated and re-kicked the core
 -------------------------------------------
@@ -201,3 +206,12 @@ the amplifier is a long 8/2 um device, and the dominant capacitor is 20 pF. A lo
 of the bias cell alone (an exploratory deck, loop opened at the amplifier's gate) then gave 38
 to 52 dB of loop gain, a crossover of 6.5 to 21 MHz and 75 to 85 degrees of phase margin over
 the five corners and the six crossings.
+
+Start-up kick stayed on with a wider pair
+-----------------------------------------
+
+With the pair widened to 112/4 um its gate line fell to about 0.69 V, and the two 2/0.5 um
+sense devices in series could no longer pull the kick node below the pull-up. The kick device
+then fed 30 to 90 uA into the core's gate line and the operating point moved with the supply.
+The sense devices are now 8/0.5 um and the pull-up 0.42/8 um, which leaves the kick node under
+15 mV at every corner and crossing.
