@@ -215,3 +215,14 @@ sense devices in series could no longer pull the kick node below the pull-up. Th
 then fed 30 to 90 uA into the core's gate line and the operating point moved with the supply.
 The sense devices are now 8/0.5 um and the pull-up 0.42/8 um, which leaves the kick node under
 15 mV at every corner and crossing.
+
+LNA pair current moves with the supply
+--------------------------------------
+
+The LNA's input fingers sit at a drain of VDD less one cascode Vgs (about 0.93 V at tt), while
+their reference fingers sit at their own Vgs (about 0.76 V). In the bias bench, one input
+finger carried 3 % more than a reference finger at tt, 20 % more at ff_cold (1.98 V) and 9 %
+less at ss_cold (1.62 V), so the LNA took 6.9 mA at ff_cold and 3.4 mA at ss_cold against
+5.8 mA at tt. This is not fixed. A reference whose drain is held at the pair's drain, for
+example by an amplifier on a cascoded reference finger, would take most of the LNA's share
+out of the gain spread.
