@@ -226,3 +226,44 @@ less at ss_cold (1.62 V), so the LNA took 6.9 mA at ff_cold and 3.4 mA at ss_col
 5.8 mA at tt. This is not fixed. A reference whose drain is held at the pair's drain, for
 example by an amplifier on a cascoded reference finger, would take most of the LNA's share
 out of the gain spread.
+
+First VLOW loop at 39 degrees with LO2 idle
+-------------------------------------------
+
+The vlow bench gave the first VLOW loop 38.7 degrees of phase margin at idle at tt, with a
+crossover of 114 MHz. The diode xz fed the shunt through a mirror of 40, so with LO2 idle it
+carried only about 3.4 uA against the shunt's gate and the drain of a 110 um current source,
+and the pole at z sat near the crossover. The same loop was purely proportional, with about
+29 mS from VLOW to the shunt current, so 1.7 mA of gate charge moved VLOW by about 60 mV. Each
+switch carried 0.96 mA with LO2 idle against 0.48 mA running. The regulator now has an
+integrator that holds the replica at IB_DIV and sinks the standing current and the gate charge
+in a shunt of its own. The proportional shunt then runs at a fixed 0.4 mA, so its pole no
+longer moves with the LO.
+
+VLOW drifted after LO2 started
+------------------------------
+
+With a quarter of the replica current into 3.2 pF, the integrator slewed on 25 uA, and in the
+lo bench VLOW was still falling by about 3 mV/ns 30 ns after LO2 started. The integrator now
+takes the whole replica current and the proportional path twice it, which doubles the
+crossover. VLOW then moves by 3 mV between 25 and 35 ns.
+
+Switch current under the replica ratio again
+--------------------------------------------
+
+A replica of a fifth of a 100 um switch at IB_DIV gave 0.37 mA a switch at tt, because the
+switch sources sit about 25 mV below VDD on the folding coils and the gates spend part of each
+period in their edges. The replica is now 12.5 um (an eighth), which gives about 0.62 mA.
+
+Quad gates still slow at the hot corners
+----------------------------------------
+
+With the revised bias the divider swings 0.41 V at ff, 1.62 V, 125 C, so the gates no longer
+fall over 400 ps, but the driver NMOS still has only VDD less VLOW of drive, which is the
+switch's own Vsg (0.79 V there). With the driver NMOS at 96 um (from 64) the lo bench gave a
+gate fall of 46 ps at tt, 98 ps at ss_hot and 99 ps at ff_hot. The slow edges cost switch
+current at the hot corners, and with it the current split (eta 0.78 at ss_hot against 0.86 at
+tt). By hand, a 60 ps fall at ff_hot needs a driver NMOS of about 200 um and a larger stage
+before it, about 1.5 mA more in the buffers, which the supply budget does not hold. Switches
+at L 0.15 um and 80 um wide cut the gate area by a third, but lowered eta to 0.81 at tt in the
+chain bench, so the switches stay at L 0.18 um.
