@@ -2,7 +2,7 @@
 .include coil.spice
 .subckt mixer VDD VSS INP INN FP FN IFP IFN VB VC
 
-* input coupling, 1 pF against about 40 fF of gate
+* input coupling, 1 pF against about 90 fF of gate
 * 10 kohm bias feed: 10 ns with the coupling cap, and 0.3 dB of load on the LNA
 xcinp INP gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcinn INN gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
