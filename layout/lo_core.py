@@ -35,14 +35,14 @@ lobuf   xn2    nfet_01v8     4     0.15  1
 lobuf   xfoot2 nfet_01v8     8     0.15  1
 lobuf   xp3    pfet_01v8     16    0.15  1
 lobuf   xn3    nfet_01v8     8     0.15  1
-lobuf   xp4    pfet_01v8     36    0.15  1
-lobuf   xn4    nfet_01v8     18    0.15  1
-lobuf   xp5    pfet_01v8     32    0.15  2
-lobuf   xn5    nfet_01v8     64    0.15  4
-quad    xpp    pfet_01v8     90    0.18  10
-quad    xpn    pfet_01v8     90    0.18  10
-quad    xnp    pfet_01v8     90    0.18  10
-quad    xnn    pfet_01v8     90    0.18  10
+lobuf   xp4    pfet_01v8     40    0.15  1
+lobuf   xn4    nfet_01v8     20    0.15  1
+lobuf   xp5    pfet_01v8     32    0.15  4
+lobuf   xn5    nfet_01v8     96    0.15  8
+quad    xpp    pfet_01v8     100   0.18  10
+quad    xpn    pfet_01v8     100   0.18  10
+quad    xnp    pfet_01v8     100   0.18  10
+quad    xnn    pfet_01v8     100   0.18  10
 """
 SIZE = {}
 for line in SIZES.strip().splitlines():
@@ -462,13 +462,25 @@ def buffer_column(plan):
     return pins
 
 
+def driver_finger(plan):
+    """Finger width of the driver NMOS: 4 um, or wider if its ring would not fit in a column."""
+    w, l, nf = SIZE["lobuf", "xn5"]
+    finger = 4.0
+    while mos_size(w, l, nf, finger)[0] + 2 * (0.35 + RING) > plan["width"] - 2.0:
+        finger += 0.5
+    return finger
+
+
 def driver(plan, top):
     """Quad gate driver NMOS of one column, in its own p-tap ring at VLOW; top is its gate bar's top."""
     w, l, nf = SIZE["lobuf", "xn5"]
-    length, wf = mos_size(w, l, nf, 4.0)
-    x = snap(plan["out"] - 0.9)
+    finger = driver_finger(plan)
+    length, wf = mos_size(w, l, nf, finger)
+    # A long driver is centred in its column, so the rings of mirrored neighbours stay
+    # apart; a short one keeps its drain under the output lane.
+    x = snap(min(plan["out"] - 0.9, (plan["width"] - length) / 2))
     y = snap(top - 0.61 - wf)
-    pins = mos("n", x, y, w, l, nf, 4.0)
+    pins = mos("n", x, y, w, l, nf, finger)
     pins["ring"] = ring(x - 0.35, y - 0.6 - 0.35, x + length + 0.35, top + 0.35, "p")
     C.rect(M1, pins["ring"]["left"].x0, pins["s"].y0, pins["s"].x1, pins["s"].y1)
     return pins
