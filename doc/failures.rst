@@ -267,3 +267,13 @@ tt). By hand, a 60 ps fall at ff_hot needs a driver NMOS of about 200 um and a l
 before it, about 1.5 mA more in the buffers, which the supply budget does not hold. Switches
 at L 0.15 um and 80 um wide cut the gate area by a third, but lowered eta to 0.81 at tt in the
 chain bench, so the switches stay at L 0.18 um.
+
+Longer drivers overlapped in the deep n-well
+--------------------------------------------
+
+With the quad gate drivers at 96 um in eight fingers (24 fingers of 4 um, 10.9 um long), each
+driver was still drawn from its column's output lane outward, and the p-tap rings of two
+mirrored neighbours overlapped by about 2 um. LVS then found VLOW shorted to the driver
+outputs and the quad gate buses, and gip, gin, gqp and gqn without a match. A driver longer
+than that space is now centred in its column, which leaves about 4 um between neighbouring
+rings. Its fingers grow past 4 um only if the driver would not fit in the column at all.
