@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 63.8 by 147.3 um (9402 um2). The
+LO buffer chains and both switching quads, and it measures 67.2 by 148.3 um (9959 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -23,7 +23,8 @@ From the top down:
   its NMOS in a p-tap ring on the other, stages going down, with the stage-to-stage wiring in
   the gap between the rings. Neighbouring columns are mirror images and share their rings.
 * One deep n-well under the four columns with the four driver NMOS, each in its own p-tap ring
-  at VLOW, and an n-well and n-tap ring at VDD around the well.
+  at VLOW, and an n-well and n-tap ring at VDD around the well. A long driver is centred in
+  its column, so that the rings of mirrored neighbours stay apart.
 * Quad I under the ip and in columns and quad Q, its mirror image, under qn and qp. Each quad is
   one row of half switches in the order pp, pn, np, nn, nn, np, pn, pp with a dummy at each end,
   so every switch has its centroid in the middle of the row. Gate and IF buses lie above the
@@ -41,10 +42,12 @@ capacitance of the LO nets (signoff extract, Magic, capacitance to every other n
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.15 | gip | 44.12 |
-| in | 38.32 | gin | 43.89 |
-| qp | 38.14 | gqp | 44.12 |
-| qn | 38.00 | gqn | 43.89 |
+| ip | 38.17 | gip | 51.34 |
+| in | 38.41 | gin | 51.11 |
+| qp | 38.17 | gqp | 51.34 |
+| qn | 38.09 | gqn | 51.11 |
+
+Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD.
 
 ## Ports
 
@@ -71,12 +74,15 @@ netlists. When the cells are resized, that table is updated and the script rerun
 finger counts move the rows, columns and rings, and the floorplan follows. A device added to a
 cell needs a place and wiring in the script. Wide devices are split into fingers of at most
 4 um (buffer PMOS and drivers), 2 um (buffer NMOS) or 2.5 um (latch), which LVS merges back.
+The drivers take wider fingers only if 4 um ones would not fit in a column.
 The quad switches keep the finger width of their netlist.
 
 ## Checks
 
-With the layout built, `signoff run signoff/lo_core.toml --only drc,lvs` gives no DRC error in
-the KLayout deck or Magic's full rules. LVS matches once the schematic is without its estimated
-wire-load capacitors (cwip to cwifqn), which are ideal elements that LVS refuses. Until they are
-removed from the schematic, the match was run with a copy of the schematic without them. The lo
-bench and its quadrature row wait for benches/lo.sp.
+The layout is checked with `signoff run signoff/lo_core.toml --only drc,lvs` after
+`make layout`. DRC must give no error in the KLayout deck or in Magic's full rules. LVS matches
+once the schematic is without its estimated wire-load capacitors (cwip to cwifqn), which are
+ideal elements that LVS refuses. Until they are removed, the match is run against a copy of the
+lo_core schematic without them, with the other cells as they stand. On the drawing described
+here that run gave no DRC error and an LVS match. The lo bench and its quadrature row were not
+run on it.
