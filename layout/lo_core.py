@@ -169,7 +169,7 @@ def fingers_of(w, nf, wmax):
 def contacts(start, stop, size, pitch):
     """Centres of as many cuts as fit between start and stop, centred."""
     count = max(1, int((stop - start - size) / pitch + 1e-9) + 1)
-    middle = (start + stop) / 2
+    middle = snap((start + stop) / 2)
     return [snap(middle + (index - (count - 1) / 2) * pitch) for index in range(count)]
 
 
@@ -510,13 +510,15 @@ def quad_unit(name):
     return (w / 2, l, nf // 2), length, wf
 
 
-def quad_plan():
+def quad_plan(reach=0.0):
+    """Row sizes of a quad; its buses reach at least reach from the centre line."""
     units = [quad_unit(name) for name in QUAD_ORDER]
     wf = max(unit[2] for unit in units)
     l = SIZE["quad", "xpp"][1]
     dummy, _ = mos_size(wf, l, 1, wf)
-    width = snap(2 * (RING + 0.35 + dummy + QUAD_GAP) + sum(unit[1] for unit in units) + 7 * QUAD_GAP)
-    return {"wf": wf, "l": l, "dummy": dummy, "width": width}
+    row = snap(2 * (RING + 0.35 + dummy + QUAD_GAP) + sum(unit[1] for unit in units) + 7 * QUAD_GAP)
+    width = max(row, snap(reach - 1.0))
+    return {"wf": wf, "l": l, "dummy": dummy, "width": width, "spare": snap((width - row) / 2)}
 
 
 def quad(plan, top):
@@ -535,7 +537,7 @@ def quad(plan, top):
     vdd = ring(*ring_box, "n")
     pins["vdd"] = vdd
 
-    x = RING + 0.35
+    x = RING + 0.35 + plan["spare"]
     for index, name in enumerate(["dummy"] + QUAD_ORDER + ["dummy"]):
         if name == "dummy":
             dummy = mos("p", x, y, wf, l, 1, wf)
@@ -807,8 +809,9 @@ def main(path):
                       "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top}
             columns.append(column)
 
-    # deep n-well under the four drivers, at least as wide as the quads below it
-    qplan = quad_plan()
+    # deep n-well under the four drivers, at least as wide as the quads below it; a quad
+    # narrower than its pair of columns is widened so that its gate buses reach both LO lines
+    qplan = quad_plan(max(abs(column["out"][0]) for column in columns) + 1.0)
     right = snap(left + 4 * width - 3 * RING)
     left, right = min(left, -1.0 - qplan["width"]), max(right, 1.0 + qplan["width"])
     dnw_top = snap(columns[0]["top"] + 0.35 + RING + 1.45)
