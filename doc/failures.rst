@@ -277,3 +277,18 @@ mirrored neighbours overlapped by about 2 um. LVS then found VLOW shorted to the
 outputs and the quad gate buses, and gip, gin, gqp and gqn without a match. A driver longer
 than that space is now centred in its column, which leaves about 4 um between neighbouring
 rings. Its fingers grow past 4 um only if the driver would not fit in the column at all.
+
+Contact rows on a half grid step
+--------------------------------
+
+A trial with 128 um drivers failed licon.2 (0.17 um) 400 times in both decks. The drivers had
+taken 5.335 um fingers, whose middle lies half a grid step off, so rounding moved some contact
+centres up and others down and left gaps of 0.165 um. The middle of every contact row is now
+put on the grid first, and the contacts step from it.
+
+Quads narrower than their columns
+---------------------------------
+
+A trial with wider buffer columns and 80 um switches failed LVS with gip and gqp open. The
+outer LO lines came down outside the quads, where the gate buses did not reach. A quad is now
+widened, with its row centred, until its buses pass 1 um beyond both of its LO lines.
