@@ -28,7 +28,8 @@ From the top down:
 * Quad I under the ip and in columns and quad Q, its mirror image, under qn and qp. Each quad is
   one row of half switches in the order pp, pn, np, nn, nn, np, pn, pp with a dummy at each end,
   so every switch has its centroid in the middle of the row. Gate and IF buses lie above the
-  row and the fold buses below it.
+  row and the fold buses below it. A quad narrower than its pair of columns is widened, with
+  its row centred, so that its gate buses reach both LO lines.
 
 ## LO lines
 
