@@ -172,7 +172,8 @@ gained 6.2 % at ff_hot, and the chain's gain spread came to 4.3 dB. The copies r
 of about 12, where gm goes roughly as I^0.7 rather than I^0.5, so the 0.6 times tt current at
 ss_cold cost them more gm than it cost the pair. The pair is now 112/4 and 448/4 um at the
 copies' gm/ID, and Rref is one IF load unit so that the branch current stays near 90 uA. The
-copy then holds -5.2 % to +2.0 % over the five corners. A 30/0.18 transconductor tracked no
+copy then holds -5.2 % to +1.9 % over the five corners, and -9.5 % to +5.3 % over the
+crossings whose passives go against the transistors. A 30/0.18 transconductor tracked no
 better (-14 % to +9.5 % with the first core) and gave 3 dB less mixer gain, so it stayed at 60
 um. A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it needs a gate
 offset of about 60 mV against a pair offset of 2 mV, so each replica needs about 12 um^2 and
@@ -292,3 +293,12 @@ Quads narrower than their columns
 A trial with wider buffer columns and 80 um switches failed LVS with gip and gqp open. The
 outer LO lines came down outside the quads, where the gate buses did not reach. A quad is now
 widened, with its row centred, until its buses pass 1 um beyond both of its LO lines.
+
+Mixer bias mismatch just over 3 %
+---------------------------------
+
+Over 20 tt draws of the bias bench, the current of a transconductor copy on VB_MIX and VC_MIX
+moved 3.2 % a sigma, against 1.4 % for IB_LNA and 0.8 % for IB_DIV. The replica is half a
+transconductor (30/0.18 um, 5.4 um^2), and the copy's own 60/0.18 um adds its offset too,
+both at a gm/ID of 12. A full-size replica would bring the figure to about 2.9 % for another
+0.5 mA at tt and twice the 528/2 um PMOS output, so the half-size replica was kept.
