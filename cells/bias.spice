@@ -33,11 +33,12 @@ xkick2 vpg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=528 l=2 nf=66 ad=76.56 as=78.88 pd=547.14 ps=563.72
 
 * mixer replica
-* Half of one transconductor with the same cascode. Its gate sits on the cascode's drain (a
-* low-voltage cascode mirror), so its drain and the transconductors' share VC_MIX less one Vgs.
-xorep vbx pg VDD VDD sky130_fd_pr__pfet_01v8 w=528 l=2 nf=66 ad=76.56 as=78.88 pd=547.14 ps=563.72
-xcrep vbx vcx rdrain VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xgrep rdrain vbx VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* Three quarters of one transconductor with the same cascode; a half-size replica left the
+* mixer current 3.2 % a sigma over mismatch. Its gate sits on the cascode's drain (a low-voltage
+* cascode mirror), so its drain and the transconductors' share VC_MIX less one Vgs.
+xorep vbx pg VDD VDD sky130_fd_pr__pfet_01v8 w=792 l=2 nf=99 ad=116 as=116 pd=829 ps=829
+xcrep vbx vcx rdrain VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xgrep rdrain vbx VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.18 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
 
 * cascode gate line
 * A narrow diode at one core current sets VC_MIX, which leaves the transconductor drains at

@@ -10,7 +10,7 @@ xrbp VB gp VSS sky130_fd_pr__res_high_po w=0.35 l=10
 xrbn VB gn VSS sky130_fd_pr__res_high_po w=0.35 l=10
 
 * transconductor
-* Twice the bias cell's replica, about 1.0 mA each at tt. The cascode holds the drain near the
+* 4/3 of the bias cell's replica, about 1.0 mA each at tt. The cascode holds the drain near the
 * replica's, so DIBL no longer sets the ratio; L 0.18 still gives the most gain.
 xgmp dp gp VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 xgmn dn gn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.18 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
