@@ -294,11 +294,11 @@ A trial with wider buffer columns and 80 um switches failed LVS with gip and gqp
 outer LO lines came down outside the quads, where the gate buses did not reach. A quad is now
 widened, with its row centred, until its buses pass 1 um beyond both of its LO lines.
 
-Mixer bias mismatch just over 3 %
----------------------------------
+Mixer bias mismatch over 3 %
+----------------------------
 
 Over 20 tt draws of the bias bench, the current of a transconductor copy on VB_MIX and VC_MIX
-moved 3.2 % a sigma, against 1.4 % for IB_LNA and 0.8 % for IB_DIV. The replica is half a
-transconductor (30/0.18 um, 5.4 um^2), and the copy's own 60/0.18 um adds its offset too,
-both at a gm/ID of 12. A full-size replica would bring the figure to about 2.9 % for another
-0.5 mA at tt and twice the 528/2 um PMOS output, so the half-size replica was kept.
+moved 3.2 % a sigma, against 1.4 % for IB_LNA and 0.9 % for IB_DIV. The replica was half a
+transconductor (30/0.18 um, 5.4 um^2), and the copy's own 60/0.18 um adds its offset too, both
+at a gm/ID of 12. The replica is now three quarters of a transconductor (45/0.18 um), which
+costs 0.25 mA at tt and gives 2.8 % on the same draws.
