@@ -35,6 +35,10 @@ xpw w pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 
 xcw w VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xshi VLOW w VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
+* EN low holds VLOW at VDD. Both shunts are off then, and a floating VLOW would leak down and
+* turn xrep fully on.
+xcvl VLOW EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * standing current, five times IB_DIV, keeps both shunts on with LO2 idle
 xpst VLOW pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=206 ps=226.6
 

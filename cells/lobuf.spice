@@ -24,7 +24,9 @@ xfoot2 foot2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 * at tt and 51 ps at ss_hot)
 xp3 out3 out2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn3 out3 out2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp4 out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L 0.18, because EN low leaves xp4 off across the whole supply, and at L 0.15 it leaked
+* about 3 uA a chain at ff, 125 C
+xp4 out4 out3 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xn4 out4 out3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * quad gate driver: the NMOS returns to VLOW, so the gate swings from VDD down to VLOW.

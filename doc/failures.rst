@@ -302,3 +302,13 @@ moved 3.2 % a sigma, against 1.4 % for IB_LNA and 0.9 % for IB_DIV. The replica 
 transconductor (30/0.18 um, 5.4 um^2), and the copy's own 60/0.18 um adds its offset too, both
 at a gm/ID of 12. The replica is now three quarters of a transconductor (45/0.18 um), which
 costs 0.25 mA at tt and gives 2.8 % on the same draws.
+
+Power-down current at ff, 125 C
+-------------------------------
+
+The bias bench gave 16.3 uA with EN low at ff_hot, against 10 uA. An operating point with EN
+low put 15.6 uA of it in the LO buffers. The parked chain holds out4 low, so xp4 sat off with
+the whole supply across it, and at L 0.15 um a pfet_01v8 leaks about 19 nA/um there at
+0.9 V, more at 1.62 V. xp4 is now 48/0.18 um, and the bias bench gives 3.5 uA. In the
+same change VLOW gets a clamp to VDD with EN low. Both shunts are off then, and VLOW would
+otherwise float.
