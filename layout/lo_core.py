@@ -35,7 +35,7 @@ lobuf   xn2    nfet_01v8     4     0.15  1
 lobuf   xfoot2 nfet_01v8     8     0.15  1
 lobuf   xp3    pfet_01v8     16    0.15  1
 lobuf   xn3    nfet_01v8     8     0.15  1
-lobuf   xp4    pfet_01v8     40    0.15  1
+lobuf   xp4    pfet_01v8     48    0.18  1
 lobuf   xn4    nfet_01v8     20    0.15  1
 lobuf   xp5    pfet_01v8     32    0.15  4
 lobuf   xn5    nfet_01v8     96    0.15  8
