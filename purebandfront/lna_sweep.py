@@ -37,11 +37,11 @@ def admittance_deck(fingers):
     return f"""lna input admittance, {fingers} fingers
 {corner_header()}{includes()}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_lna vb_mix ib_div bias
+xbias vdd 0 vdd ib_lna vb_mix vc_mix ib_div bias
 xdivref ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlna vdd 0 rfp rfn outp outn ib_lna lna fingers={fingers}
-xmixi vdd 0 outp outn vdd vdd ifip ifin vb_mix mixer
-xmixq vdd 0 outp outn vdd vdd ifqp ifqn vb_mix mixer
+xmixi vdd 0 outp outn vdd vdd ifip ifin vb_mix vc_mix mixer
+xmixq vdd 0 outp outn vdd vdd ifqp ifqn vb_mix vc_mix mixer
 vin rfp rfn dc 0 ac 1
 cpp rfp 0 500f
 cpn rfn 0 500f
