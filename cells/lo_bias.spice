@@ -17,9 +17,10 @@ xcck VCK VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * VLOW rail
 * xrep is an eighth of a quad switch and senses VLOW on a line of its own (VSENSE). The switch
 * sources sit about 25 mV below VDD on the folding coils and the gates spend part of each
-* period in their edges, so a switch carries about 6.2 times xrep's current at tt. The integrator on w holds xrep at IB_DIV and sinks the standing current and
-* all the gate charge through xshi. The proportional path sets the crossover, and its shunt
-* stays at 0.4 mA whatever the LO does, so the pole at z does not move with the gate charge.
+* period in their edges, so a switch carries about 6.2 times xrep's current at tt.
+* The integrator on w holds xrep at IB_DIV and sinks the standing current and all the gate
+* charge through xshi. The proportional path sets the crossover, and its shunt stays at 0.4 mA
+* whatever the LO does, so the pole at z does not move with the gate charge.
 xrep sa VSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.18 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xsa sa sa VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
