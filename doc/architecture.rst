@@ -32,22 +32,27 @@ Two current laws
 The bias cell keeps one start-up and one EN, and makes two currents.
 
 ``IB_LNA`` and ``VB_MIX`` follow the constant-gm law. Their reference is an NMOS beta multiplier
-with S = 4, devices long enough for square law (L of 2 um or more, at a gm/ID of 6 to 9), the
-source device's body tied to its source in an isolated p-well, so the body effect does not enter
-the gm relation, and Rref made of two IF load units of res_high_po in series. The PMOS mirror
-has L of 1 um and its drains are matched to the reference branch, by a cascode or by equal
-drain voltages. The design aim is that the transconductor's and the LNA input finger's gm times
-Rref stays within 3 % over the five locked corners and the crossings, read from an operating
-point of a bias bench copy of each.
+with S = 4, at L 4 um, the source device's body tied to its source in an isolated p-well, so the
+body effect does not enter the gm relation, and Rref made of one IF load unit of res_high_po.
+The pair runs at a gm/ID of about 12, the transconductors' own, because a pair deeper in square
+law left the L 0.18 um copies 12 % short of gm times Rref at ss_cold. The PMOS mirror has L of
+2 um and its ratios stay within 0.1 % over the corners. The design aim is that the
+transconductor's and the LNA input finger's gm times Rref stays within 3 % over the five
+locked corners and the crossings, read from an operating point of a bias bench copy of each.
+The built core holds the transconductor copy within -5.3 to +2.0 % on the corners and -9.6 to
++5.4 % on the crossings, and the LNA copies much wider, because the LNA pair's drain sits at VDD
+less one Vgs while its reference sits at its own Vgs (Design failures). A gm servo on an L 0.18
+replica is the next step if the spread needs it.
 
-``IB_DIV`` follows a V/R law: a Vgs of an NMOS across a resistor of the latch loads' own poly,
-in a threshold-referenced loop of its own. The threshold falls by about 1 mV/K while the
-overdrive at the constant-gm current rises with temperature, so Vgs moves much less than either.
-We aim at IB_DIV times the latch load within 12 % of its tt value at every corner and crossing,
-and IB_DIV itself within 0.7 to 1.4 times its 100 uA design. This current feeds the divider
-tails, the clock bias, the VLOW replica and the standing current into VLOW. The switch current
-then also goes as V/R, so the IF common mode, which is the switch current times the IF load, holds
-over the poly corners.
+``IB_DIV`` follows a V/R law: the Vgs of a 10/1 um NMOS across a resistor of the latch loads'
+own poly, held there by a one-transistor amplifier and a PMOS mirror, so the stack holds a
+single Vgs and works at 1.62 V and -40 C. The threshold falls by about 1 mV/K while the
+overdrive rises with temperature, so Vgs moves much less than either. IB_DIV times the latch
+load stays within 12 % of its tt value at every corner and crossing, and IB_DIV within 0.80 to
+1.30 times its 100 uA design. This current feeds the divider tails, the clock bias, the VLOW
+replica and the standing current into VLOW. The switch current then also goes as V/R, so the
+IF common mode, which is the switch current times the IF load, holds over the poly corners.
+The loop is a feedback amplifier with a 20 pF dominant pole.
 
 Both loops start from the one static start-up circuit, which pulls each core's PMOS gate line
 while its NMOS gate line is dead, and EN low clamps every gate line and every output line
@@ -71,31 +76,41 @@ Quads and the current split
 ---------------------------
 
 The RF current splits between the folding tank (Rp about 950 ohm for 12 nH at Q 8) and the on
-switch's 1/gm. With 0.5 mA per switch at a gm/ID of 12 to 14 the switch input is 150 to 170 ohm,
-so eta is 0.85 or more. The switch current comes from ``IB_DIV`` through the VLOW replica,
-whose size sets the ratio, and the switch width is chosen for eta at ss_cold and ff_hot.
+switch's 1/gm. A switch at a gm/ID of 12 to 14 would leave the gate driver almost no drive at the
+hot corners (R20), so the switches are 100/0.18 um at about 0.62 mA and a gm/ID near 10. The
+switch current comes from ``IB_DIV`` through the VLOW replica, whose size sets the ratio. Read
+from the quad and cascode currents in a copy of the chain bench, eta is 0.86 at tt, 0.87 at
+ss_cold and 0.89 at ff_cold, but 0.78 at ss_hot and ff_hot, where the slower gate edges and a
+lower switch gm cost the split. A 15 nH folding coil raised eta at ss_hot by only 0.03 in an
+exploratory run, and more switch current would take the IF common mode past 0.8 V, so the
+hot-corner split stays below the 0.85 aim and its cost is carried in the gain spread.
 
 LO drive
 --------
 
 The quad gates swing from VDD down to VLOW. At ff, 1.62 V, 125 C the first VLOW sat at 0.88 V and
 left the last buffer NMOS 0.74 V of drive, so the gates fell over about 400 ps of a 641 ps LO
-period. The driver NMOS is sized at ff_hot for a gate fall of at most 60 ps (10 to 90 %), and the
-stage before it is retapered. The divider's swing is set by IB_DIV times the latch load, which
-the V/R law holds, and the latches must divide at ss_cold with IB_DIV 30 % below its design
-value.
+period. The driver NMOS is 96 um in a deep n-well with its body at VLOW, three times its PMOS, and the
+stage before it is retapered. The gates then fall in 47 ps at tt, 29 ps at ff_cold and about
+100 ps at ss_hot and ff_hot (lo bench). A 60 ps fall at ff_hot would need a driver of about
+200 um and about 1.5 mA more in the buffers, which the supply budget does not hold. The divider's
+swing is set by IB_DIV times the latch load, which the V/R law holds (0.41 to 0.48 V over the
+corners), and the latches divide at ss_cold with IB_DIV at 70 uA, 30 % below its design value.
 
 VLOW loop
 ---------
 
-VLOW is held by a shunt NMOS steered by a current loop that keeps the replica PMOS at its design
-current. The loop's second pole (the shunt's gate node) depended on the drivers' gate charge,
-which vanishes while EN is high and LO2 idle. A standing current of about 0.5 mA from VDD into
-VLOW keeps the shunt conducting whatever the LO does, so the second pole stays put. The loop is a
+VLOW is set by a replica PMOS, an eighth of a quad switch, which senses VLOW on a line of its
+own. An integrator holds the replica at exactly IB_DIV and sinks the standing current and all
+the gate charge through a shunt of its own. A proportional path sets the crossover through a
+second shunt that runs at a fixed 0.4 mA whatever the LO does, so the loop's second pole no
+longer moves with the drivers' gate charge, which vanishes while EN is high and LO2 idle. A
+standing current of 0.5 mA from VDD into VLOW keeps both shunts conducting. The loop is a
 feedback amplifier with a locked row: phase margin at least 45 degrees at every corner, from a
-loop-gain .ac at the idle operating point (the vlow bench, which also prints loop gain and
-crossover). A row of the project's own reads the margin again from the overshoot of a small
-current step into VLOW with LO2 running.
+loop-gain .ac at the idle operating point (the vlow bench, by double injection at the sense
+line, which also prints loop gain and crossover, and the same with the running gate charge
+injected as DC). A row of the project's own reads the margin again from the overshoot of a
+small current step into VLOW with LO2 running.
 
 Cells
 -----
@@ -108,22 +123,24 @@ Cells
      - Contents
    * - bias
      - VDD VSS EN IB_LNA VB_MIX VC_MIX IB_DIV
-     - constant-gm core, V/R core, start-up, EN clamps, mixer replica
+     - constant-gm core, V/R core, start-up, EN clamps, mixer replica and cascode bias
    * - lna
      - VDD VSS RFP RFN OUTP OUTN IB
-     - as before; its reference finger grows to meet the mismatch aim
+     - as before; its reference is five input fingers at 500 uA, for mismatch
    * - mixer
      - VDD VSS INP INN FP FN IFP IFN VB VC
      - transconductor with cascode, folding tanks, IF loads
    * - lo_bias
-     - VDD VSS EN IB_DIV NB VCK VLOW
-     - IB_DIV reference, divider tail bias, clock bias, VLOW regulator with its 40 pF; schematic
+     - VDD VSS EN IB_DIV VCK VLOW VSENSE
+     - IB_DIV reference (which is also the divider tails' gate line), clock bias, VLOW regulator
+       with its 40 pF; schematic
    * - lo_core
-     - VDD VSS EN LO2P LO2N NB VCK VLOW FIP FIN FQP FQN IFIP IFIN IFQP IFQN
+     - VDD VDD_DIV VSS EN LO2P LO2N NB VCK VLOW FIP FIN FQP FQN IFIP IFIN IFQP IFQN
      - divider, four buffer chains, both quads; drawn with gdstk
 
 The VLOW regulator and the clock bias leave lo_core for lo_bias, which stays a schematic, so the
 drawn core holds only the divider, the buffers and the quads. Both are leaf cells in signoff.
+The divider has a supply pin of its own (VDD_DIV), so a bench can read its current.
 
 Budgets at tt
 -------------
