@@ -145,27 +145,39 @@ The divider has a supply pin of its own (VDD_DIV), so a bench can read its curre
 Budgets at tt
 -------------
 
+The built figures are from single schematic runs at tt with `signoff sim`: lna, bias, lo (in
+signoff/lo_core.toml, with --schematic) and chain.
+
 .. list-table::
    :header-rows: 1
 
    * - Current
      - Budget
+     - Built, tt
    * - LNA
      - 6.0 mA
+     - 5.8 mA (lna bench)
    * - mixer transconductors, four at about 1.0 mA
      - 4.0 mA
-   * - quad switches' DC, four folding nodes at about 0.5 mA
+     - 4.1 mA (bias bench, four copies)
+   * - quad switches' DC, four folding nodes
      - 2.0 mA
+     - 2.4 mA (lo bench, 0.61 mA a switch)
    * - divider
      - 2.2 mA
+     - 1.7 mA (lo bench)
    * - LO buffers
      - 5.5 mA
-   * - VLOW loop and standing current
+     - 6.6 mA (lo bench)
+   * - lo_bias: VLOW loop, standing current, clock bias
      - 1.0 mA
-   * - bias, both cores and the replicas
+     - 1.0 mA (lo bench)
+   * - bias, both cores, the replica and the LNA's 0.5 mA reference
      - 0.8 mA
+     - 1.9 mA (the chain total less the rest)
    * - total
      - 21.5 mA against 25 mA
+     - 23.5 mA (chain bench)
 
 Gain spread over the five corners, highest less lowest, 3.3 dB planned against 4 dB: the bias
 error on the LNA and the mixer together 0.8 dB (they move the same way at the same corner), the
