@@ -33,7 +33,7 @@ corners: $(PYTHON)
 
 # crossings outside the locked corners, once; the page records misses too
 crossings: $(PYTHON)
-	signoff sim benches/crossings.toml bias lna chain --corner $(CROSSINGS) --samples 0 \
+	signoff sim benches/crossings.toml bias lna chain vlow --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings; status=$$?; \
 	$(PYTHON) -m purebandfront.report crossings build/crossings benches/crossings.toml \
 	  doc/crossings.rst || exit 1; exit $$status
