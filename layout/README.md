@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 67.2 by 148.3 um (9959 um2). The
+LO buffer chains and both switching quads, and it measures 72.1 by 148.3 um (10695 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -43,12 +43,13 @@ capacitance of the LO nets (signoff extract, Magic, capacitance to every other n
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.17 | gip | 51.34 |
-| in | 38.41 | gin | 51.11 |
-| qp | 38.17 | gqp | 51.34 |
-| qn | 38.09 | gqn | 51.11 |
+| ip | 38.80 | gip | 51.42 |
+| in | 39.05 | gin | 51.20 |
+| qp | 38.81 | gqp | 51.42 |
+| qn | 38.72 | gqn | 51.20 |
 
-Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD.
+Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD. Each divider output has
+about 6.5 fF to its own buffer's input node and 5.5 to 5.9 fF to the neighbouring LO line.
 
 ## Ports
 
