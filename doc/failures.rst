@@ -312,3 +312,43 @@ the whole supply across it, and at L 0.15 um a pfet_01v8 leaks about 19 nA/um th
 0.9 V, more at 1.62 V. xp4 is now 48/0.18 um, and the bias bench gives 3.5 uA. In the
 same change VLOW gets a clamp to VDD with EN low. Both shunts are off then, and VLOW would
 otherwise float.
+
+Image rejection at ss_cold over mismatch
+----------------------------------------
+
+The irr bench gave 27.98 dB on the worst of 20 draws at ss_cold (draw 17, 4.31 degrees of phase
+error), with a phase error sigma of about 2.4 degrees there against 0.57 degree at tt. We split
+draw 17 stage by stage from the fundamental phase of each I and Q differential node. Of the
+2.70 degrees at the quad gates, the divider gave 0.20, the first buffer stage 0.27, the second
+1.42, the third 0.63 and the last two 0.53. The remaining 1.6 degrees of the irr figure come
+after the gates, in the quads and mixers. The latches are therefore not the cause.
+
+The second stage turns the offset between its trip point and the self-bias level of out1 into
+time. out1 rises and falls at different rates near subthreshold, so the offset moves the centre
+of its pulse and not only its duty cycle. The offset is the mismatch of both first stages
+together, and their gain also sets how steep out1 is.
+
+These trials at ss_cold did not reach 30 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in the LO buffer
+     - Worst draw
+     - Phase error sigma
+   * - xp1 and xn1 alone, or xp2, xn2 and xfoot2 alone, at L 0.3 um and twice as wide
+     - no draw settled (14 of the 20 run)
+     -
+   * - xp1, xn1, xp2 and xn2 twice as wide at L 0.15 um
+     - 28.83 dB (draw 17, 3.86 degrees)
+     - 1.71 degrees
+   * - the same, and xcin 12 by 12 um
+     - 29.49 dB (draw 17, 3.53 degrees)
+     - 1.56 degrees
+
+L 0.3 um on one stage alone parts the two trip points, as in "LO chain stalled at ss_cold". The
+wider stages cut the second stage's share of draw 17 only from 1.42 to 1.26 degrees, because
+their gates take swing from in1 and out1. The third trial also cost about 0.6 mA in the buffers
+at tt (lo bench), so the cells were left as they were. Partial runs of 8 draws showed that a third
+stage 1.5 times wider, or both first stages at L 0.18 um, make the worst draws worse, and that
+xcin 12 by 12 um alone moves draw 4 only from 4.20 to 3.96 degrees.
