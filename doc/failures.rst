@@ -348,7 +348,8 @@ These trials at ss_cold did not reach 30 dB:
 
 L 0.3 um on one stage alone parts the two trip points, as in "LO chain stalled at ss_cold". The
 wider stages cut the second stage's share of draw 17 only from 1.42 to 1.26 degrees, because
-their gates take swing from in1 and out1. The third trial also cost about 0.6 mA in the buffers
-at tt (lo bench), so the cells were left as they were. Partial runs of 8 draws showed that a third
+their gates take swing from in1 and out1. The third trial gave 36.84 dB at tt and 34.62 dB at ss_hot
+(phase error sigma 0.44 and 0.58 degree), but it also cost 0.62 mA in the buffers at tt (lo
+bench), so the cells were left as they were. Partial runs of 8 draws showed that a third
 stage 1.5 times wider, or both first stages at L 0.18 um, make the worst draws worse, and that
 xcin 12 by 12 um alone moves draw 4 only from 4.20 to 3.96 degrees.
