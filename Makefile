@@ -65,10 +65,12 @@ signoff: $(PYTHON) layout
 layout: $(PYTHON)
 	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
 
-# the benches again on the extracted core, at every corner
+# the chain at every corner and the lo bench, on the extracted core; the page records misses too
 pex: $(PYTHON) layout
-	signoff sim signoff/lo_core.toml lo
-	signoff sim $(CONFIG) chain irr --samples 0
+	signoff sim benches/pex.toml chain --samples 0 --out build/pex; status=$$?; \
+	$(PYTHON) -m purebandfront.report pex build/pex benches/pex.toml doc/pex.rst || exit 1; \
+	signoff sim signoff/lo_core.toml lo || status=1; \
+	exit $$status
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/lo_core.gds doc/lo_core_layout.png

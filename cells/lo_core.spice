@@ -18,21 +18,4 @@ xbqn VDD VSS EN VLOW qn gqn lobuf
 xqi VDD FIP FIN IFIP IFIN gip gin quad
 xqq VDD FQP FQN IFQP IFQN gqp gqn quad
 
-* estimated wire loads, removed once the core is drawn
-cwip ip VSS 10f
-cwin in VSS 10f
-cwqp qp VSS 10f
-cwqn qn VSS 10f
-cwgip gip VSS 20f
-cwgin gin VSS 20f
-cwgqp gqp VSS 20f
-cwgqn gqn VSS 20f
-cwfip FIP VSS 15f
-cwfin FIN VSS 15f
-cwfqp FQP VSS 15f
-cwfqn FQN VSS 15f
-cwifip IFIP VSS 10f
-cwifin IFIN VSS 10f
-cwifqp IFQP VSS 10f
-cwifqn IFQN VSS 10f
 .ends lo_core

@@ -24,14 +24,14 @@ latch   xhn    nfet_01v8     12    0.15  1
 latch   xckp   nfet_01v8     16    0.15  2
 latch   xckn   nfet_01v8     16    0.15  2
 latch   xtail  nfet_01v8     80    0.25  8
-lobuf   xcin   cap_mim_m3_1  8.5   8.5
+lobuf   xcin   cap_mim_m3_1  12    12
 lobuf   xrfb   res_high_po   0.35  19.1
-lobuf   xp1    pfet_01v8     12    0.15  1
-lobuf   xn1    nfet_01v8     6     0.15  1
+lobuf   xp1    pfet_01v8     24    0.15  1
+lobuf   xn1    nfet_01v8     12    0.15  1
 lobuf   xen    nfet_01v8     12    0.15  1
 lobuf   xpark  pfet_01v8     0.5   0.15  1
-lobuf   xp2    pfet_01v8     8     0.15  1
-lobuf   xn2    nfet_01v8     4     0.15  1
+lobuf   xp2    pfet_01v8     16    0.15  1
+lobuf   xn2    nfet_01v8     8     0.15  1
 lobuf   xfoot2 nfet_01v8     8     0.15  1
 lobuf   xp3    pfet_01v8     16    0.15  1
 lobuf   xn3    nfet_01v8     8     0.15  1
