@@ -353,3 +353,36 @@ their gates take swing from in1 and out1. The third trial gave 36.84 dB at tt an
 bench), so the cells were left as they were. Partial runs of 8 draws showed that a third
 stage 1.5 times wider, or both first stages at L 0.18 um, make the worst draws worse, and that
 xcin 12 by 12 um alone moves draw 4 only from 4.20 to 3.96 degrees.
+
+Extracted core stalled at ss_cold
+---------------------------------
+
+With lo_core simulated from its extracted layout, the lo bench at ss_cold left every quad gate
+at VDD: the buffers stopped while the divider still swung 0.40 V. The drawn divider outputs
+carry about 39 fF of wiring against the 10 fF that the schematic estimated, and at 1.62 V and
+-40 C the self-biased first stages run near subthreshold, so the smaller swing no longer carried
+through the second stage. The first two stages are now twice as wide (xp1 24, xn1 12, xp2 16,
+xn2 8 um) and the input cap is 12 by 12 um, the third of the trials in "Image rejection at
+ss_cold over mismatch". The extracted core then runs at ss_cold (signoff sim signoff/lo_core.toml
+lo). The same stages with the 8.5 um input cap still stalled there.
+
+Quadrature of the drawn core
+----------------------------
+
+The lo bench on the extracted core gave a quadrature error of 0.21 to 0.46 degree at four
+corners with the first buffer sizes, and 0.25 degree at ss_hot, 0.54 degree at tt and 2.81
+degrees at ss_cold with the wider first stages, against 0.002 to 0.13 degree on the schematic.
+The four gate lines carry the same wiring within 0.2 fF, and the four divider outputs within
+0.4 fF, so the error comes from elsewhere in the drawing (the clock and cross-coupling wiring of
+the latches, or the stage nodes inside the buffer columns); it has not been traced yet.
+lo_quadrature stays open.
+
+The extracted core slows the transients sixfold
+-----------------------------------------------
+
+The chain at tt took 8 minutes on the extracted core against 76 s on the schematic. Magic
+extracts every finger as a device of its own, so the drawn lo_core has 624 devices against 82
+in its schematic, and the LO chain dominates the transient's cost. With 25 chain and 60 irr
+runs in a whole run this would take CI past an hour on 8 cores. The models configuration
+therefore simulates the schematic of lo_core (without wiring estimates), and `make pex` runs the
+chain at every corner and the lo bench on the extracted core, into doc/pex.rst.
