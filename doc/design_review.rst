@@ -108,7 +108,9 @@ the failing case, its severity, what we did about it and the test or run that no
        design current, on 40 pF of MIM. Exploratory loop-break .ac runs over the four corners,
        IB_DIV from 60 to 150 uA and 1.2 to 2.2 mA of gate charge gave a loop gain of 19 to 45,
        crossover at 160 to 450 MHz and 70 to 84 degrees of phase margin.
-     - not yet in CI: pending ``vlow_loop_stability``; the irr and chain benches run through it
+     - ``vlow_stability`` (vlow bench, loop gain at the idle point) and own row
+       ``vlow_step_margin`` (a current step with LO2 running) at every corner; the loop itself
+       was redesigned (R18, R22)
    * - R13
      - ff, 1.62 V, 125 C, low R and C: chain gain 20.2 dB against 29.3 dB at tt (mixer 4.85 dB,
        LNA 15.3 dB), IF common mode 0.228 V, no start-up figure, 23 uA with EN low. The
@@ -164,24 +166,29 @@ the failing case, its severity, what we did about it and the test or run that no
        NMOS carries about 0.09 uA/um even with its body tied, so a 60 ps fall would need tens of
        thousands of um. VLOW rises from 0.88 to 1.19 V there.
      - high
-     - Switches at a moderate gm/ID, so their Vsg leaves the driver real drive, and the current
-       split kept by the folding tank and the switch current instead.
+     - Switches at a gm/ID near 10 (100/0.18 um at about 0.6 mA), so their Vsg leaves the
+       driver real drive, and a 96 um driver. The gates fall in about 100 ps at ss_hot and
+       ff_hot (lo bench), against 60 ps planned, which is carried as the eta item in the
+       pending list.
      - quad gate fall at ff_hot, ss_hot and tt (lo bench run); ``mixer_gain`` at ff_hot
    * - R21
      - A long-channel beta multiplier (L 2 um, S 4, body tied) alone holds gm times R of an
        L 0.18 transconductor only to 0.93 to 1.08 of tt (60/0.18) or 0.87 to 1.18 (20/0.18),
        which alone takes 1.3 to 2.7 dB of the spread.
      - high
-     - Measure gm times Rref of a transconductor copy and an LNA finger copy on the bias bench
-       at every corner and crossing; a gm servo on an L 0.18 replica where the simple core
-       misses.
+     - The pair runs at the transconductors' own gm/ID (about 12) at L 4 um, which holds the
+       transconductor copy within -5.3 to +2.0 % over the corners and -9.6 to +5.4 % over the
+       crossings. The bias bench prints gm times Rref at every corner. No gm servo was built;
+       the 3 % aim stays open in the pending list (gm_rref).
      - bias bench figures; goal ``gain_spread_db``; make crossings
    * - R22
      - With LO2 running the drivers dump about 2.6 mA into VLOW, so the shunt carries about
        3.1 mA against 0.5 mA idle; a loop with 45 degrees at idle could fall to 9 to 22 degrees.
      - medium
-     - Design for 45 degrees at both points; the vlow bench also prints the margin with the
-       running current injected, and an own row reads it from a current step with LO2 running.
+     - An integrator takes the gate charge through a shunt of its own, and the proportional
+       shunt runs at a fixed 0.4 mA, so the crossover does not move when LO2 starts. The vlow
+       bench also prints the margin with the running current injected, and an own row reads it
+       from a current step with LO2 running.
      - ``vlow_stability``; own row on the step
    * - R23
      - 2 um^2 mirror devices and a 20 um^2 pair give 4 to 4.5 % sigma per output and 6 to 7 %
@@ -193,8 +200,10 @@ the failing case, its severity, what we did about it and the test or run that no
      - With the switch current following IB_DIV, eta spans 0.81 at ss_hot to 0.89 at ff_cold,
        0.89 dB of spread against a 0.5 dB line.
      - medium
-     - Switch current and folding tank sized for eta at ss_hot.
-     - ``mixer_gain`` at ss_hot; goal ``gain_spread_db``
+     - Not met: eta is 0.78 at ss_hot and ff_hot. A 15 nH folding coil raised it by only 0.03
+       at ss_hot, and more switch current would take the IF common mode past 0.8 V. The gain
+       spread still holds (3.4 dB on the schematic).
+     - ``mixer_gain`` at ss_hot; goal ``gain_spread_db``; pending item eta
    * - R25
      - The current budget left out the switches' DC, 2.0 mA for the four folding nodes.
      - low
