@@ -97,9 +97,8 @@ def limit_text(row):
 def cell_text(values):
     if not values:
         return ""
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def table(run, config):
@@ -175,7 +174,10 @@ PAGES = {
         "The chain bench ran once at each locked corner with `signoff sim`, with lo_core",
         "simulated from its extracted layout (Magic, capacitance only) and every other block",
         "from its schematic. The Status column is signoff's own line for the worst value over",
-        "the corners of the run; rows held over mismatch draws were not run."]),
+        "the corners of the run; rows held over mismatch draws were not run. signoff's Netlist",
+        "column and status lines say schematic because the other blocks are; the run's netlist",
+        "of lo_core is the one that Magic extracted. The specification's gain spread, highest",
+        "less lowest, is the spread of the conv_gain row's values."]),
 }
 
 
