@@ -354,6 +354,10 @@ bench), so the cells were left as they were. Partial runs of 8 draws showed that
 stage 1.5 times wider, or both first stages at L 0.18 um, make the worst draws worse, and that
 xcin 12 by 12 um alone moves draw 4 only from 4.20 to 3.96 degrees.
 
+The third trial was later taken for another reason, because the extracted core stalled at
+ss_cold without it (see "Extracted core stalled at ss_cold"). A whole run on the schematic
+without wiring estimates then gives 29.38 dB on draw 17. The row stays open with that figure.
+
 Extracted core stalled at ss_cold
 ---------------------------------
 

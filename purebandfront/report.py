@@ -56,7 +56,8 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise ReportError(f"{path}:{number}: value {record['value']!r} is no number")
-            corner = record["where"].split(" sample ")[0]
+            # "tt", "tt sample 3" or "tt, sigma of 20 samples"
+            corner = record["where"].split(",")[0].split(" sample ")[0].strip()
             values[record["row"]][corner].append(value)
             netlists[record["row"]].add(record["netlist"])
     if not values:

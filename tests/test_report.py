@@ -24,8 +24,10 @@ def test_table_places_values_by_corner():
     assert rows["if_common_mode"][1] == "at least 0.25, at most 0.8"
     assert rows["if_common_mode"][3] == "0.474 to 0.476"
     assert rows["bias_startup"][-1] == "not measured"
+    assert rows["gain_sigma"][3] == "0.173"
+    assert rows["gain_sigma"][1] == "at most 0.25, 3 draws (sigma)"
     assert [line[0] for line in lines] == [
-        "conv_gain", "image_rejection", "bias_startup", "if_common_mode"]
+        "conv_gain", "image_rejection", "bias_startup", "if_common_mode", "gain_sigma"]
 
 
 def test_readme_section_is_replaced(tmp_path):

@@ -7,3 +7,12 @@ min = 0.25
 max = 0.8
 unit = "V"
 about = "IF common mode"
+
+[[spec]]
+name = "gain_sigma"
+figure = "chain.gain_i_db"
+max = 0.25
+statistic = "sigma"
+samples = 3
+unit = "dB"
+about = "Gain sigma"
