@@ -43,10 +43,10 @@ capacitance of the LO nets (signoff extract, Magic, capacitance to every other n
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.80 | gip | 51.42 |
-| in | 39.05 | gin | 51.20 |
-| qp | 38.81 | gqp | 51.42 |
-| qn | 38.72 | gqn | 51.20 |
+| ip | 45.41 | gip | 51.42 |
+| in | 45.62 | gin | 51.20 |
+| qp | 45.42 | gqp | 51.42 |
+| qn | 45.28 | gqn | 51.20 |
 
 Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD. Each divider output has
 about 6.5 fF to its own buffer's input node and 5.5 to 5.9 fF to the neighbouring LO line.
