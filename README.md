@@ -166,6 +166,6 @@ schematic and sits beside the drawn core:
 20 s and 92 CPU-minutes: the venv and the Python tests about 1 minute, signoff/lo_core.toml
 3 minutes (DRC, LVS, extraction, five lo runs on the extracted core and the layout fault), and
 signoff/purebandfront.toml the rest (5 chain runs and 20 draws, 60 irr draws, and lna, bias and
-vlow at five corners, then the start-up fault). On the schematic one chain run takes about 76 s
-and one irr run about 40 s at tt; a vlow run takes about 40 s. On a 2-core machine the same run
-would take about 50 minutes.
+vlow at five corners, then the start-up fault). In that run, with eight runs sharing the
+cores, one chain run at tt took 55 to 62 s, one irr draw 49 s at tt and 68 s at ss_cold, a vlow
+run 31 s and a bias run 17 s. At 92 CPU-minutes a 2-core machine would need about 50 minutes.
