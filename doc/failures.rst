@@ -390,3 +390,14 @@ in its schematic, and the LO chain dominates the transient's cost. With 25 chain
 runs in a whole run this would take CI past an hour on 8 cores. The models configuration
 therefore simulates the schematic of lo_core (without wiring estimates), and `make pex` runs the
 chain at every corner and the lo bench on the extracted core, into doc/pex.rst.
+
+Image rejection over 100 draws
+------------------------------
+
+`make mismatch` on the schematic gave a worst draw of 24.46 dB at ss_cold (draw 25) with a phase
+error sigma of 2.07 degrees, and 34.20 dB at ss_hot (draw 85). Three ss_hot draws (45, 49 and
+70) were refused by the post script, because their IF phase still moved by 0.36 to 0.60 degree
+between the two measured IF periods. The ss_cold spread is the one in "Image rejection at ss_cold
+over mismatch" and is still open. The unsettled ss_hot draws point at a slow settling in the LO
+chain at that corner (the 6 ns input coupling of the wider buffers, or the VLOW integrator), which
+the 60 ns settling of the irr bench does not cover in every draw; it has not been traced yet.

@@ -18,7 +18,8 @@ def test_summary_of_known_draws(tmp_path):
     write_draw(tmp_path, "ss_hot", 3, 45.0, 0.0, 0.0)
     write_draw(tmp_path, "ss_cold", 1, 50.0, 0.02, 0.5)
     write_draw(tmp_path, "ss_cold", 2, 52.0, 0.02, 0.5)
-    draws = mismatch.read_run(tmp_path)
+    draws, refused = mismatch.read_run(tmp_path)
+    assert refused == {}
     hot = mismatch.summary(draws["ss_hot"])
     assert hot["draws"] == 3
     assert hot["worst_irr_db"] == 31.5 and hot["worst_sample"] == 2
@@ -33,7 +34,7 @@ def test_summary_of_known_draws(tmp_path):
 def test_worst_pick_in_both_orders(tmp_path, order):
     for sample, irr in enumerate(order, 1):
         write_draw(tmp_path, "tt", sample, irr, 0.0, 0.0)
-    result = mismatch.summary(mismatch.read_run(tmp_path)["tt"])
+    result = mismatch.summary(mismatch.read_run(tmp_path)[0]["tt"])
     assert result["worst_irr_db"] == 30.0
     assert result["worst_sample"] == order.index(30.0) + 1
 
@@ -66,4 +67,21 @@ def test_garbled_log_fails(tmp_path, text):
 def test_one_draw_has_no_sigma(tmp_path):
     write_draw(tmp_path, "tt", 1, 40.0, 0.0, 0.0)
     with pytest.raises(mismatch.MismatchError):
-        mismatch.summary(mismatch.read_run(tmp_path)["tt"])
+        mismatch.summary(mismatch.read_run(tmp_path)[0]["tt"])
+
+
+def test_refused_draw_is_listed_and_fails(tmp_path):
+    write_draw(tmp_path, "ss_hot", 1, 40.0, 0.1, -1.0)
+    write_draw(tmp_path, "ss_hot", 2, 35.0, -0.1, 1.0)
+    folder = tmp_path / "spec" / "irr" / "ss_hot_sample_3"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("post: not settled: ifi phase moves 0.4 degree\n")
+    draws, refused = mismatch.read_run(tmp_path)
+    assert [sample for sample, _ in draws["ss_hot"]] == [1, 2]
+    assert refused == {"ss_hot": [(3, "not settled: ifi phase moves 0.4 degree")]}
+    out = tmp_path / "page.rst"
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    assert mismatch.main([str(tmp_path), str(out)]) == 2
+    text = out.read_text()
+    assert "ss_hot, draw 3: not settled" in text
+    assert "35.00" in text
