@@ -54,6 +54,46 @@ replica and the standing current into VLOW. The switch current then also goes as
 IF common mode, which is the switch current times the IF load, holds over the poly corners.
 The loop is a feedback amplifier with a 20 pF dominant pole.
 
+The vr bench (benches/vr.py) breaks this loop at xamp's gate with a 0 V source that carries
+the AC drive, and reads the loop gain from an .ac at the operating point. Voltage injection
+alone is enough there because the gate is a small capacitance against the 20 pF on vrx. A row
+of the project's own, vr_loop_stability, asks for at least 45 degrees of phase margin at every
+corner. On the schematic (`signoff sim signoff/purebandfront.toml vr`) the bench printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Loop gain at 1 Hz (dB)
+     - Crossover (MHz)
+     - IB_DIV (uA)
+   * - tt
+     - 78.3
+     - 47.4
+     - 12.1
+     - 99.7
+   * - ss_hot
+     - 82.2
+     - 44.1
+     - 6.5
+     - 79.5
+   * - ff_cold
+     - 73.3
+     - 49.7
+     - 21.2
+     - 122.9
+   * - ss_cold
+     - 76.2
+     - 48.9
+     - 14.2
+     - 93.2
+   * - ff_hot
+     - 83.1
+     - 40.4
+     - 7.5
+     - 105.9
+
 Both loops start from the one static start-up circuit, which pulls each core's PMOS gate line
 while its NMOS gate line is dead, and EN low clamps every gate line and every output line
 (``IB_LNA``, ``VB_MIX``, ``IB_DIV``) to its rail. The first circuit's 23 uA at ff_hot with EN low
