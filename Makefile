@@ -8,14 +8,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout layout-plot pex clean
+.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout extracted layout-plot pex clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
 
 # whole chain at the typical corner, with its results table
-typ: $(PYTHON)
+typ: $(PYTHON) extracted
 	signoff sim $(CONFIG) chain --corner tt
 
 tables: $(PYTHON)
@@ -24,7 +24,7 @@ tables: $(PYTHON)
 lna-sweep: $(PYTHON)
 	$(PYTHON) -m purebandfront.lna_sweep tables/lna_width_sweep.csv build/lna_sweep
 
-corners: $(PYTHON)
+corners: $(PYTHON) extracted
 	for corner in $(CORNERS); do \
 	  for bench in chain lna bias; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -32,14 +32,14 @@ corners: $(PYTHON)
 	done
 
 # crossings outside the locked corners, once; the page records misses too
-crossings: $(PYTHON)
+crossings: $(PYTHON) extracted
 	signoff sim benches/crossings.toml bias lna chain vlow --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings; status=$$?; \
 	$(PYTHON) -m purebandfront.report crossings build/crossings benches/crossings.toml \
 	  doc/crossings.rst || exit 1; exit $$status
 
 # 20 draws at tt, 100 at ss_hot and ss_cold; the page records the worst and the sigmas
-mismatch: $(PYTHON)
+mismatch: $(PYTHON) extracted
 	signoff sim $(CONFIG) irr --corner tt --samples 20 --out build/mismatch/tt; \
 	status=$$?; \
 	signoff sim $(CONFIG) irr --corner ss_hot,ss_cold --samples 100 --out build/mismatch/slow \
@@ -55,7 +55,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) extracted
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -65,11 +65,18 @@ signoff: $(PYTHON) layout
 layout: $(PYTHON)
 	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
 
-# the chain at every corner and the lo bench, on the extracted core; the page records misses too
-pex: $(PYTHON) layout
-	signoff sim benches/pex.toml chain --samples 0 --out build/pex; status=$$?; \
-	$(PYTHON) -m purebandfront.report pex build/pex benches/pex.toml doc/pex.rst || exit 1; \
-	signoff sim signoff/lo_core.toml lo || status=1; \
+# Magic's extraction of the drawn core (signoff extract, with its LVS match), and the same
+# netlist with each device's parallel fingers as one multiplied device, which the models
+# configuration simulates
+extracted: layout
+	signoff extract signoff/lo_core.toml lo_core
+	$(PYTHON) -m purebandfront.fingers build/extracted/lo_core.spice build/merged/lo_core.spice
+
+# the lo bench on Magic's own netlist of the drawn core and on the merged one, side by side
+pex: $(PYTHON) extracted
+	signoff sim signoff/lo_core.toml lo --out build/pex/magic; status=$$?; \
+	signoff sim benches/pex.toml lo --out build/pex/merged || status=1; \
+	$(PYTHON) -m purebandfront.report pex build/pex/magic build/pex/merged doc/pex.rst || exit 1; \
 	exit $$status
 
 layout-plot: layout

@@ -29,8 +29,9 @@ xkoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xkick pg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick2 vpg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LNA reference current, 500 uA at tt into five input fingers
-xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=528 l=2 nf=66 ad=76.56 as=78.88 pd=547.14 ps=563.72
+* LNA reference current, 425 uA at tt into five input fingers: 5.0 mA in the LNA, which keeps
+* the drawn LO core's extra buffer current inside the supply budget
+xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=448 l=2 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
 
 * mixer replica
 * Three quarters of one transconductor with the same cascode; a half-size replica left the

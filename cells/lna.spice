@@ -10,7 +10,7 @@ xrgp RFP gp sky130_fd_pr__res_generic_po w={1.8*fingers} l=8
 xrgn RFN gn sky130_fd_pr__res_generic_po w={1.8*fingers} l=8
 
 * input pair
-* 12.5 uA/um at L 0.15 (gm/ID 12.4, fT 36 GHz at tt), so 28 fingers carry 3.0 mA a side.
+* 10.6 uA/um at L 0.15 (gm/ID 13.2, fT 31 GHz at tt), so 28 fingers carry about 2.5 mA a side.
 * 8 um fingers keep the device in the kit's widest bin, which ngspice picks from the total width.
 xm1p dp gp sp VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
 + ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
@@ -63,7 +63,7 @@ xrpn4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
 xct OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * gate bias
-* Five input fingers at the bias cell's 500 uA set the pair's current density. Five rather than
+* Five input fingers at the bias cell's 425 uA set the pair's current density. Five rather than
 * one bring the reference's own mismatch under 3 % of the pair current. The 31 kohm feeds cost
 * about 0.07 dB of noise figure.
 xmref1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -166,7 +166,7 @@ Cells
      - constant-gm core, V/R core, start-up, EN clamps, mixer replica and cascode bias
    * - lna
      - VDD VSS RFP RFN OUTP OUTN IB
-     - as before; its reference is five input fingers at 500 uA, for mismatch
+     - as before; its reference is five input fingers at 425 uA, for mismatch
    * - mixer
      - VDD VSS INP INN FP FN IFP IFN VB VC
      - transconductor with cascode, folding tanks, IF loads
@@ -181,12 +181,16 @@ Cells
 The VLOW regulator and the clock bias leave lo_core for lo_bias, which stays a schematic, so the
 drawn core holds only the divider, the buffers and the quads. Both are leaf cells in signoff.
 The divider has a supply pin of its own (VDD_DIV), so a bench can read its current.
+The models configuration simulates lo_core from Magic's extraction of the drawing, with each
+device's parallel fingers written as one device of the finger's width and m = N
+(purebandfront/fingers.py), which keeps every wiring capacitor and runs as fast as the
+schematic; signoff/lo_core.toml simulates Magic's own netlist, finger by finger.
 
 Budgets at tt
 -------------
 
-The built figures are from single schematic runs at tt with `signoff sim`: lna, bias, lo (in
-signoff/lo_core.toml, with --schematic) and chain.
+The built figures are from single runs at tt with `signoff sim`: lna and bias on their
+schematics, lo and chain with lo_core from its drawing (the merged extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -195,29 +199,29 @@ signoff/lo_core.toml, with --schematic) and chain.
      - Budget
      - Built, tt
    * - LNA
-     - 6.0 mA
-     - 5.8 mA (lna bench)
+     - 5.0 mA
+     - 5.0 mA (lna bench)
    * - mixer transconductors, four at about 1.0 mA
      - 4.0 mA
      - 4.1 mA (bias bench, four copies)
    * - quad switches' DC, four folding nodes
      - 2.0 mA
-     - 2.4 mA (lo bench, 0.61 mA a switch)
+     - 2.4 mA (lo bench, 0.60 mA a switch)
    * - divider
      - 2.2 mA
      - 1.7 mA (lo bench)
    * - LO buffers
      - 5.5 mA
-     - 6.6 mA (lo bench)
+     - 8.0 mA (lo bench; 7.0 mA on the schematic)
    * - lo_bias: VLOW loop, standing current, clock bias
      - 1.0 mA
      - 1.0 mA (lo bench)
-   * - bias, both cores, the replica and the LNA's 0.5 mA reference
+   * - bias, both cores, the replica and the LNA's 0.425 mA reference
      - 0.8 mA
-     - 1.9 mA (the chain total less the rest)
+     - 1.8 mA (the chain total less the rest)
    * - total
      - 21.5 mA against 25 mA
-     - 23.5 mA (chain bench)
+     - 23.9 mA (chain bench)
 
 Gain spread over the five corners, highest less lowest, 3.3 dB planned against 4 dB: the bias
 error on the LNA and the mixer together 0.8 dB (they move the same way at the same corner), the
@@ -267,4 +271,5 @@ with high and with low passives. Results go to doc/crossings.rst.
 CPU budget for a whole CI run, at about 34 s a chain run and 33 s an irr run on the schematic:
 chain 25 runs (14 CPU-minutes), irr 60 (33), lna, bias and vlow 5 each (2), lo_core with DRC,
 LVS and five lo runs (6), the start-up and layout faults (2), about 57 CPU-minutes before the
-model, and about 75 once the extracted core slows the transients: 10 to 12 minutes on 8 cores.
+model, and somewhat more with the drawn core's wiring in every transient; the lo bench on
+Magic's own netlist takes about 2 minutes a corner.

@@ -376,20 +376,56 @@ Quadrature of the drawn core
 The lo bench on the extracted core gave a quadrature error of 0.21 to 0.46 degree at four
 corners with the first buffer sizes, and 0.25 degree at ss_hot, 0.54 degree at tt and 2.81
 degrees at ss_cold with the wider first stages, against 0.002 to 0.13 degree on the schematic.
-The four gate lines carry the same wiring within 0.2 fF, and the four divider outputs within
-0.4 fF, so the error comes from elsewhere in the drawing (the clock and cross-coupling wiring of
-the latches, or the stage nodes inside the buffer columns); it has not been traced yet.
-lo_quadrature stays open.
+With every wiring capacitor removed the same netlist gave 0.07 degree at ss_cold, so the wiring
+was the cause, and replacing groups of capacitors by their means named three parts of it:
 
-The extracted core slows the transients sixfold
------------------------------------------------
+* the four divider outputs shared four channel tracks whose outer two lay next to the grounded
+  shields, so qp had 16.6 fF to ground and qn 12.0 fF, with the difference as coupling to the
+  other outputs (0.5 degree);
+* the tail-bias track NB ran next to the lower clock track only (0.95 fF to ckn, 0.14 fF to
+  ckp), so the clock rode on both tails at the clock frequency (1.4 degrees at ss_cold);
+* two pairs of crossing jogs ran side by side, and the clock lines passed next to one jog of
+  each latch (0.4 degree).
 
-The chain at tt took 8 minutes on the extracted core against 76 s on the schematic. Magic
-extracts every finger as a device of its own, so the drawn lo_core has 624 devices against 82
-in its schematic, and the LO chain dominates the transient's cost. With 25 chain and 60 irr
-runs in a whole run this would take CI past an hour on 8 cores. The models configuration
-therefore simulates the schematic of lo_core (without wiring estimates), and `make pex` runs the
-chain at every corner and the lo bench on the extracted core, into doc/pex.rst.
+Fix, in layout/lo_core.py: the channel tracks two pitches apart with a grounded shield between
+each pair, the clock pair between two grounded shields, grounded met2 lines between the parallel
+jogs and between each clock line and its neighbouring jog. The outputs now see 24.5 to 25.4 fF
+to ground. The divider was also 17 % short of current at ss_cold, because the kit scales its
+corner threshold shift with the width of each finger and the tails were drawn in 2.5 um fingers
+against the schematic's 10 um; the tails are now drawn in 10 um fingers. `signoff run
+signoff/lo_core.toml` then gave 0.45 degree at ss_cold and 0.03 to 0.10 degree at the other
+corners, on Magic's own netlist.
+
+The extracted core slowed the transients sixfold
+------------------------------------------------
+
+The chain at tt took 8 minutes on the extracted core against 76 s on the schematic, because
+Magic writes every finger as a device (604 against 82 in the schematic). A first merged netlist
+that wrote each group of parallel fingers as one device of total width with nf fingers was fast
+but wrong: the kit scales its corner and mismatch threshold shifts with the width it is given,
+so the divider drew about 5 % more at ss_cold and the quadrature error came out 0.87 degree
+against 2.81 on Magic's netlist. purebandfront/fingers.py now keeps each finger's width and
+writes m = N with mult = N (the kit's mismatch area factor); the lo bench at ss_cold then agreed
+with Magic's netlist to 0.0002 degree, and the models configuration simulates that netlist.
+
+Supply current with the drawn core
+----------------------------------
+
+On the drawn core the LO buffers draw about 0.9 mA more at tt than on the schematic (7.9 against
+7.0 mA in the lo bench), from the wiring of the driver gates and quad gate lines and the narrow
+fingers' bins, and the 10 um tail fingers give the divider back its 1.7 mA. The chain at tt drew
+24.76 mA, and its 20 draws reached 25.61 mA against the project's 25 mA row. Three attempts:
+
+#. A tail of 64 um and a first buffer stage of 20/10 um. The buffer chain stalled at ss_cold,
+   where the divider's swing fell from 0.45 to 0.37 V, so both went back.
+#. The VLOW standing current from five to three times IB_DIV, 0.16 mA less. The integrator then
+   settled more slowly: VLOW still moved from 0.795 to 0.745 V between 30 and 190 ns at ss_hot,
+   and the irr post script refused 7 of 20 ss_hot draws as not settled within 60 ns (with 0.5 mA
+   the same draw settled). The standing current went back to 0.5 mA.
+#. The LNA's reference from 500 to 425 uA (xolna 448 um), which leaves the LNA at 5.0 mA at tt.
+   The specification's noise figure and S11 had room (3.0 dB and -19.3 dB worst). The chain
+   then drew 23.95 mA at tt and at most 24.78 mA over its 20 draws, and the gain spread grew from
+   3.58 to 3.83 dB (27.86 dB at ss_cold to 31.69 dB at ff_cold), inside the 4 dB goal.
 
 Image rejection over 100 draws
 ------------------------------

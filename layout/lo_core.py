@@ -570,12 +570,15 @@ def quad(plan, top):
 # divider
 
 LATCH_FINGER = 2.5
+# The tail keeps the schematic's 10 um fingers: the kit scales its corner threshold shift with
+# the finger's width, and 2.5 um fingers left the divider 17 % short of current at ss, -40 C.
+TAIL_FINGER = 10.0
 TRACK = 0.9
 SHIELD = 0.9
 
 
 def latch_size(name):
-    return mos_size(*SIZE["latch", name], LATCH_FINGER)
+    return mos_size(*SIZE["latch", name], TAIL_FINGER if name == "xtail" else LATCH_FINGER)
 
 
 def latch(tracks, ck_upper):
@@ -606,9 +609,13 @@ def latch(tracks, ck_upper):
     C.grect(M1, sense)
     C.grect(M1, hold)
 
-    top2 = snap(top1 - wf1 - 0.6 - 2 * TRACK - 1.0 - 0.61)
-    tracks["ck_upper"] = snap(top1 - wf1 - 0.6 - 0.75)
+    # the clock pair's tracks between two grounded shields, so that each clock line has the
+    # other and one shield as neighbours and neither couples to the tail bias
+    top2 = snap(top1 - wf1 - 0.6 - 4 * TRACK - 1.0 - 0.61)
+    tracks["ck_shield_top"] = snap(top1 - wf1 - 0.6 - 0.75)
+    tracks["ck_upper"] = snap(tracks["ck_shield_top"] - TRACK)
     tracks["ck_lower"] = snap(tracks["ck_upper"] - TRACK)
+    tracks["ck_shield_bottom"] = snap(tracks["ck_lower"] - TRACK)
     wf2 = max(latch_size(name)[1] for name in ("xckp", "xckn"))
     for name, above in (("xckp", sense), ("xckn", hold)):
         length, wf = latch_size(name)
@@ -619,7 +626,7 @@ def latch(tracks, ck_upper):
     top3 = snap(top2 - wf2 - 0.6 - TRACK - 0.7 - 0.61)
     tracks["nb"] = snap(top2 - wf2 - 0.6 - 0.75)
     length3, wf3 = latch_size("xtail")
-    devices["xtail"] = mos("n", x0, top3 - wf3, *SIZE["latch", "xtail"], LATCH_FINGER)
+    devices["xtail"] = mos("n", x0, top3 - wf3, *SIZE["latch", "xtail"], TAIL_FINGER)
     right = max(x, x0 + length3 + gap) - gap + 0.35
     bottom = snap(top3 - wf3 - 0.6 - 0.35)
     vss = ring(x0 - 0.35, bottom, right, ring_top, "p")
@@ -674,8 +681,10 @@ def latch(tracks, ck_upper):
 
 def divider(columns):
     """Both latches above the buffer columns, the cross-coupling, the clock caps and bias."""
-    tracks = {"q": 0.0, "qb": -TRACK, "d": -2 * TRACK, "db": -3 * TRACK}
-    inner = 5.2
+    # channel tracks two pitches apart, with a grounded shield between each pair and outside
+    # them, so that every divider output sees the same ground and no other output
+    tracks = {"q": 0.0, "qb": -2 * TRACK, "d": -4 * TRACK, "db": -6 * TRACK}
+    inner = 6.4
 
     # The latch's height sets where it goes, so it is drawn once to measure it and then dropped.
     mark = len(C.shapes)
@@ -697,18 +706,20 @@ def divider(columns):
     y = latches[0]["y"]
 
     # channel tracks of each latch, out to the LO lines and in to the crossing
-    jog = {"i_q": 2.4, "i_d": -2.4, "i_db": 3.4, "i_qb": -3.4}
+    # segment ends on one track stand 1.8 um apart, so the two outputs that share a track
+    # couple as little across the gap as the pair that does not
+    jog = {"i_q": 2.0, "i_d": -2.0, "i_db": 3.8, "i_qb": -3.8}
     outer_i, outer_q = latches[0]["outer"], latches[1]["outer"]
     lo_x = [column["in"].cx for column in columns]
     for net in ("q", "qb", "d", "db"):
         hline(M3, min(outer_i, lo_x[0]) + 0.2, jog["i_" + net], y[net])
-    starts = {"d": jog["i_q"], "qb": jog["i_d"], "q": jog["i_db"], "db": 4.4}
+    starts = {"d": jog["i_q"], "qb": jog["i_d"], "q": jog["i_db"], "db": 5.6}
     for net, start in starts.items():
         hline(M3, start, max(outer_q, lo_x[3]) - 0.2, y[net])
 
     # The I latch's QB reaches the Q latch's DB over met4 on a track of its own, because
     # the four crossings cannot all be made on met3 with met2 jogs.
-    extra = snap(y["db"] - 2 * TRACK)
+    extra = snap(y["db"] - 2 * TRACK)  # met4, under the lowest shield
     for x, first, second in ((jog["i_q"], "q", "d"), (jog["i_d"], "d", "qb"), (jog["i_db"], "db", "q")):
         via(x, y[first], M2, M3)
         vline(M2, x, y[first], y[second])
@@ -720,6 +731,20 @@ def divider(columns):
     via(starts["db"], extra, M2, M4)
     vline(M2, starts["db"], extra, y["db"])
     via(starts["db"], y["db"], M2, M3)
+
+    # Two pairs of jogs run side by side (I's Q and the Q latch's Q on the right, I's QB and
+    # the Q latch's QB on the left); a grounded met2 line between each pair keeps those two
+    # quarter-period neighbours from coupling where the other two pairs do not.
+    for x, top, bottom in ((snap((jog["i_q"] + jog["i_db"]) / 2), y["q"], y["d"]),
+                           (snap((jog["i_d"] + jog["i_qb"]) / 2), y["qb"], y["d"])):
+        vline(M2, x, top, bottom)
+        via(x, snap((top + bottom) / 2) if top == y["qb"] else snap(y["q"] - TRACK), M2, M3)
+    # and a grounded met2 line between each clock line and the jog next to it, which would
+    # otherwise take the clock onto one output of each latch
+    for x in (-1.5, 1.5):
+        vline(M2, x, y["q"] + TRACK, y["d"] - TRACK)
+        via(x, y["q"] + TRACK, M2, M3)
+        via(x, y["d"] - TRACK, M2, M3)
 
     # clock and tail-bias tracks across both latches
     span = (min(latches[0]["vss"]["left"].x0, latches[0]["vss"]["right"].x0, lo_x[0] - 1.5) + 0.5,
@@ -736,7 +761,8 @@ def divider(columns):
 
     # shields above and below the channel tracks, so every track has two neighbours; they
     # are tied down outside the latches and outside the LO lines
-    shields = (snap(y["q"] + TRACK), snap(y["db"] - TRACK))
+    shields = tuple(snap(y["q"] + TRACK - 2 * index * TRACK) for index in range(5))
+    shields += (y["ck_shield_top"], y["ck_shield_bottom"])
     for shield_y in shields:
         hline(M3, *ties, shield_y)
     for x in ties:

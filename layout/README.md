@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 72.1 by 151.8 um (10947 um2). The
+LO buffer chains and both switching quads, and it measures 72.1 by 163.8 um (11813 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -14,10 +14,13 @@ From the top down:
 * The clock coupling caps (LO2P and LO2N on their top plates) with the two clock bias
   resistors between them.
 * The divider: the I latch left of the centre line and the Q latch as its mirror image on the
-  right. Each latch has its two loads on top, then a channel of met3 tracks (Q, QB, D, DB), then
-  its NMOS in one p-tap guard ring: data and cross-coupled pairs, the clock pair and the tail.
-  The clock and tail-bias (NB) tracks run across both latches inside the rings. The crossing
-  that closes the divide-by-two loop sits on the centre line.
+  right. Each latch has its two loads on top, then a channel of met3 tracks (Q, QB, D, DB) two
+  pitches apart with a grounded shield between each pair and outside them, then its NMOS in
+  one p-tap guard ring: data and cross-coupled pairs, the clock pair and the tail. The two
+  clock tracks run across both latches between two grounded shields, and the tail-bias (NB)
+  track below them. The crossing that closes the divide-by-two loop sits on the centre line;
+  grounded met2 lines separate its side-by-side jogs, and each clock line from its
+  neighbouring jog.
 * The four buffer inputs (MIM), then the feedback resistors, then four buffer columns side by
   side in the order ip, in, qn, qp. Each column has its PMOS in an n-tap ring on one side and
   its NMOS in a p-tap ring on the other, stages going down, with the stage-to-stage wiring in
@@ -43,13 +46,16 @@ capacitance of the LO nets (signoff extract, Magic, capacitance to every other n
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 45.41 | gip | 51.42 |
-| in | 45.62 | gin | 51.20 |
-| qp | 45.42 | gqp | 51.42 |
-| qn | 45.28 | gqn | 51.20 |
+| ip | 49.69 | gip | 51.42 |
+| in | 49.29 | gin | 51.20 |
+| qp | 49.48 | gqp | 51.42 |
+| qn | 49.65 | gqn | 51.20 |
+| ckp | 37.06 | ckn | 36.94 |
 
 Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD. Each divider output has
-about 6.5 fF to its own buffer's input node and 5.5 to 5.9 fF to the neighbouring LO line.
+24.5 to 25.4 fF to ground and 1.1 to 1.5 fF to each output a quarter period away. Why the
+outputs and clock lines are shielded this way is in the design failures page ("Quadrature of
+the drawn core").
 
 ## Ports
 
@@ -76,15 +82,17 @@ netlists. When the cells are resized, that table is updated and the script rerun
 finger counts move the rows, columns and rings, and the floorplan follows. A device added to a
 cell needs a place and wiring in the script. Wide devices are split into fingers of at most
 4 um (buffer PMOS and drivers), 2 um (buffer NMOS) or 2.5 um (latch), which LVS merges back.
+The latch tails keep the 10 um fingers of their netlist, because the kit scales its corner
+threshold shift with each finger's width and a tail of 2.5 um fingers carried 17 % less at
+ss, -40 C.
 The drivers take wider fingers only if 4 um ones would not fit in a column.
 The quad switches keep the finger width of their netlist.
 
 ## Checks
 
-The layout is checked with `signoff run signoff/lo_core.toml --only drc,lvs` after
-`make layout`. DRC must give no error in the KLayout deck or in Magic's full rules. LVS matches
-once the schematic is without its estimated wire-load capacitors (cwip to cwifqn), which are
-ideal elements that LVS refuses. Until they are removed, the match is run against a copy of the
-lo_core schematic without them, with the other cells as they stand. On the drawing described
-here that run gave no DRC error and an LVS match. The lo bench and its quadrature row were not
-run on it.
+`signoff run signoff/lo_core.toml` checks the drawing: DRC in the KLayout deck and in Magic's
+full rules, LVS against cells/lo_core.spice, and the lo bench at the five corners on Magic's
+own netlist. On the drawing described here it gave no DRC error, an LVS match and a quadrature
+error of 0.03 to 0.45 degree (worst at ss_cold), and SIGNOFF PASS. `make extracted` writes
+Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
+simulates; `make pex` compares the two on the lo bench (doc/pex.rst).
