@@ -31,12 +31,16 @@ corners: $(PYTHON) extracted
 	  done; \
 	done
 
-# crossings outside the locked corners, once; the page records misses too
+# crossings outside the locked corners, once; the pages record misses too
 crossings: $(PYTHON) extracted
 	signoff sim benches/crossings.toml bias lna chain vlow --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings; status=$$?; \
 	$(PYTHON) -m purebandfront.report crossings build/crossings benches/crossings.toml \
-	  doc/crossings.rst || exit 1; exit $$status
+	  doc/crossings.rst || exit 1; \
+	signoff sim benches/lo_crossings.toml lo --corner $(CROSSINGS) --out build/lo_crossings \
+	  || status=1; \
+	$(PYTHON) -m purebandfront.report lo-crossings build/lo_crossings benches/lo_crossings.toml \
+	  doc/lo_crossings.rst || exit 1; exit $$status
 
 # 20 draws at tt, 100 at ss_hot and ss_cold; the page records the worst and the sigmas
 mismatch: $(PYTHON) extracted

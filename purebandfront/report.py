@@ -33,8 +33,11 @@ def read_config(path):
     with path.open("rb") as handle:
         config = tomllib.load(handle)
     rows, corners = [], []
-    if "include" in config:
-        rows, corners = read_config(Path(config["include"]))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_rows, more_corners = read_config(Path(name))
+        rows += more_rows
+        corners += more_corners
     rows += config.get("spec", [])
     corners += [corner["name"] for corner in config.get("corner", [])]
     return rows, corners
@@ -171,6 +174,10 @@ PAGES = {
         "run. The run names its corners, so rows that the configuration holds at tt alone",
         "(conv_gain_tt, function_tt, supply_current) are judged at every crossing too,",
         "against limits that the specification sets at tt only."]),
+    "lo-crossings": ("LO core at the crossings", "make crossings", [
+        "The lo bench ran once at every crossing with `signoff sim` on the drawn core, from the",
+        "merged extracted netlist (benches/lo_crossings.toml). The Status column is signoff's",
+        "own line for the worst value over the crossings of the run."]),
 }
 
 # figures of the lo bench compared between Magic's netlist and the merged one
@@ -246,7 +253,7 @@ def main(argv=None):
             page(*argv)
         else:
             raise ReportError("usage: python3 -m purebandfront.report readme RUN CONFIG | "
-                              "crossings RUN CONFIG OUT | pex MAGIC_RUN MERGED_RUN OUT")
+                              "crossings|lo-crossings RUN CONFIG OUT | pex MAGIC_RUN MERGED_RUN OUT")
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         return 2

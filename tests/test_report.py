@@ -73,3 +73,28 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "spec/table.md").write_text("| a | b |\n|---|---|\n| short | row |\n")
     with pytest.raises(report.ReportError, match="unparsed"):
         report.table(tmp_path, CASE / "config.toml")
+
+
+def test_config_with_a_list_of_includes():
+    rows, corners = report.read_config(CASE / "two_includes.toml")
+    assert [row["name"] for row in rows][-2:] == ["if_common_mode", "gain_sigma"]
+    assert corners[-1] == "ss_cold_1v98"
+    assert corners.count("ss_cold_1v98") == 1
+
+
+def test_pex_page_compares_both_netlists(tmp_path):
+    for name, value in (("magic", "0.4545"), ("merged", "0.4552")):
+        folder = tmp_path / name / "spec" / "lo" / "ss_cold"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"phase_error_deg = {value}\nnot a figure line\n")
+        (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    out = tmp_path / "pex.rst"
+    report.pex_page(tmp_path / "magic", tmp_path / "merged", out)
+    text = out.read_text()
+    assert "0.4545" in text and "0.4552" in text and "0.0007" in text
+    assert "not measured" in text  # the other figures are missing from both logs
+
+
+def test_pex_page_without_runs_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.pex_page(tmp_path / "magic", tmp_path / "merged", tmp_path / "pex.rst")

@@ -1,0 +1,1 @@
+include = ["tests/cases/report/config.toml", "tests/cases/report/corners.toml"]

@@ -155,7 +155,7 @@ schematic and sits beside the drawn core:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, lna, mixer, lo_bias, lo_core (divider, latch, lobuf, quad), coil, and the top level purebandfront |
-| benches/ | ngspice decks chain, lna, irr, bias, vlow and lo, the board model, the stimulus they share, and the crossings' corners |
+| benches/ | ngspice decks chain, lna, irr, bias, vlow and lo, the vr command bench (benches/vr.py), the board model, the stimulus they share, and the crossings' and drawn-core configurations |
 | layout/ | the gdstk script of the drawn LO core, its plot script and its page |
 | purebandfront/ | the IF extractors, the post script, the report and mismatch pages, the table generators and the LNA sweep |
 | tables/ | generated device tables, each naming its generator |
