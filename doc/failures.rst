@@ -430,10 +430,15 @@ fingers' bins, and the 10 um tail fingers give the divider back its 1.7 mA. The 
 Image rejection over 100 draws
 ------------------------------
 
-`make mismatch` on the schematic gave a worst draw of 24.46 dB at ss_cold (draw 25) with a phase
-error sigma of 2.07 degrees, and 34.20 dB at ss_hot (draw 85). Three ss_hot draws (45, 49 and
-70) were refused by the post script, because their IF phase still moved by 0.36 to 0.60 degree
-between the two measured IF periods. The ss_cold spread is the one in "Image rejection at ss_cold
-over mismatch" and is still open. The unsettled ss_hot draws point at a slow settling in the LO
-chain at that corner (the 6 ns input coupling of the wider buffers, or the VLOW integrator), which
-the 60 ns settling of the irr bench does not cover in every draw; it has not been traced yet.
+`make mismatch` with lo_core from its drawing gave a worst draw of 17.75 dB at ss_cold (draw
+30) with a phase error sigma of 3.49 degrees, 31.26 dB at ss_hot (draw 92, sigma 1.19
+degrees) and 32.27 dB on the 20 tt draws (sigma 1.39 degrees). On the schematic the same runs
+gave 24.46 dB and 2.07 degrees at ss_cold. The drawn buffer NMOS have 2 um fingers, and the
+kit scales both the corner and the mismatch threshold shifts with the finger's width, so the
+buffers sit closer to subthreshold at ss_cold than the schematic's single wide fingers. This is
+the spread in "Image rejection at ss_cold over mismatch" and stays open. Five ss_hot draws (45,
+49, 70, 97 and 98) were refused by the post script, because their IF phase still moved by 0.23
+to 0.58 degree between the two measured IF periods. VLOW's integrator is the slow part (with a
+smaller standing current it still moved 50 mV after 30 ns, see "Supply current with the drawn
+core"), so the refused draws point at the VLOW loop settling from the idle point. The 20 locked
+ss_hot draws settle.
