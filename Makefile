@@ -8,11 +8,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners crossings mismatch readme test signoff layout extracted layout-plot pex clean
+.PHONY: typ tables lna-sweep corners crossings mismatch readme datasheet datasheet-runs datasheet-doc test signoff layout extracted layout-plot pex clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk matplotlib
 
 # whole chain at the typical corner, with its results table
 typ: $(PYTHON) extracted
@@ -54,6 +54,20 @@ mismatch: $(PYTHON) extracted
 # README results table from the last whole run
 readme: $(PYTHON)
 	$(PYTHON) -m purebandfront.report readme build/signoff/purebandfront $(CONFIG)
+
+# datasheet sweeps: the model bench over temperature and supply at tt, and the LNA and IF curves
+datasheet-runs: $(PYTHON) extracted
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,25,85,125 --at vdd=1.62,1.8,1.98 \
+	  --out build/datasheet/model
+	signoff sim benches/datasheet.toml lna_curves if_response --corner tt,ss_hot,ff_cold \
+	  --out build/datasheet/curves
+
+# doc/datasheet.rst and its plots from the last whole run and the sweeps; never starts a whole run
+datasheet: datasheet-runs
+	$(MAKE) datasheet-doc
+
+datasheet-doc: $(PYTHON)
+	$(PYTHON) -m purebandfront.datasheet build/signoff/purebandfront build/datasheet doc
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,4 @@
+* The cells of bench lna
+* lna
+.subckt lna VDD
+.ends lna

@@ -1,0 +1,213 @@
+import itertools
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from purebandfront import datasheet
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests/cases/datasheet"
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+class Limiter:
+    def __init__(self, gain, saturation):
+        self.gain, self.saturation = gain, saturation
+
+    def __call__(self, amplitude):
+        return self.saturation * np.tanh(self.gain * np.asarray(amplitude) / self.saturation)
+
+
+def input_compression(stages, top):
+    amplitude = np.logspace(np.log10(top) - 4, np.log10(top), 200001)
+    output = amplitude
+    for stage in stages:
+        output = stage(output)
+    shortfall = 20 * np.log10(output / (stages[0].gain * stages[1].gain * amplitude))
+    return amplitude[np.argmax(shortfall <= -1)]
+
+
+def available_power_dbm(half_emf_amplitude):
+    return 10 * np.log10((2 * half_emf_amplitude) ** 2 / 800 / 1e-3)
+
+
+@pytest.fixture
+def model(monkeypatch):
+    """A stand-in for purebandfront.model with its compression functions."""
+    module = types.ModuleType("purebandfront.model")
+    module.Limiter = Limiter
+    module.input_compression = input_compression
+    module.available_power_dbm = available_power_dbm
+    module.ModelError = ValueError
+    monkeypatch.setitem(sys.modules, "purebandfront.model", module)
+    return module
+
+
+def write_curve(path, names, columns):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def make_sweeps(folder):
+    for vdd in datasheet.GRID_SUPPLIES:
+        for temp in datasheet.GRID_TEMPS:
+            run = folder / "model/spec/model" / f"tt_temp_{temp:.1f}_vdd_{vdd}"
+            run.mkdir(parents=True)
+            gain = 29.8 - 0.01 * (temp - 27) + 2 * (vdd - 1.8)
+            run.joinpath("command.log").write_text(
+                f"model_gain_i_db = {gain - 0.2}\nmodel_gain_q_db = {gain - 0.1}\n"
+                f"chain_gain_i_db = {gain}\nchain_gain_q_db = {gain}\n")
+    frequency = np.linspace(1.5e9, 1.65e9, 31)
+    for corner in datasheet.CURVE_CORNERS:
+        run = folder / "curves/spec/lna_curves" / corner
+        run.mkdir(parents=True)
+        s11 = -25 + 0.002 * ((frequency - 1.575e9) / 1e6) ** 2
+        write_curve(run / "s11.txt", ["frequency", "s11_db", "gain_db"], [frequency, s11, s11 * 0 + 17])
+        write_curve(run / "nf.txt", ["frequency", "nf_db"], [frequency, 2.2 + 0 * frequency])
+        run.joinpath("run.log").write_text("s11_band_db = -25\n")
+    frequency = np.logspace(6, 8, 81)
+    for corner in datasheet.IF_CORNERS:
+        run = folder / "curves/spec/if_response" / corner
+        run.mkdir(parents=True)
+        response = 62.7 - 10 * np.log10(1 + (frequency / 50e6) ** 2)
+        write_curve(run / "if_response.txt", ["frequency", "zif_db"], [frequency, response])
+        run.joinpath("run.log").write_text("if_pole_mhz = 50.0\n")
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASE / "run", tmp_path / "run")
+    make_sweeps(tmp_path / "sweeps")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / datasheet.LAYOUT).write_bytes(b"")
+    return tmp_path
+
+
+def generate(case):
+    datasheet.write(case / "run", case / "sweeps", case / "doc",
+                    config=CASE / "config.toml", pending=CASE / "pending")
+    return (case / "doc/datasheet.rst").read_text()
+
+
+def table_row(text, parameter):
+    """Cells of one row of the electrical table, the parameter first."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - {parameter}")
+    cells = [parameter]
+    for line in lines[start + 1:]:
+        if not line.startswith("     -"):
+            break
+        cells.append(line[len("     -"):].strip())
+    return cells
+
+
+@pytest.mark.parametrize("values", list(itertools.permutations([3.0, 1.0, 2.0])))
+def test_spread_picks_min_and_max_in_any_order(values):
+    low, middle, high = datasheet.spread({"tt": [2.0], "ss_hot": [values[0]],
+                                          "ff_cold": [values[1], values[2]]})
+    assert (low, middle, high) == (1.0, 2.0, 3.0)
+
+
+def test_table_picks_min_typ_max(case, model):
+    text = generate(case)
+    # conv_gain rises from ss to ff in the file, lna_nf falls
+    assert table_row(text, "Conversion gain")[1:7] == [
+        "half the source EMF to each IF output, RF 1575.00 MHz", "27.9", "29.7", "31.7", "dB",
+        "at least 18"]
+    assert table_row(text, "LNA noise figure")[2:5] == ["1.60", "2.23", "3.00"]
+    assert table_row(text, "Power-down current")[2:5] == ["0.00565", "0.0333", "5.66"]
+    rejection = table_row(text, "Image rejection over mismatch")
+    assert rejection[1:5] == ["untrimmed, 3 draws each at tt and ss_hot", "31.8", "38.9", "49.3"]
+    cold = table_row(text, "Image rejection over mismatch, cold")
+    assert cold[2:5] == ["27.1", "", "44.8"]
+    assert table_row(text, "Conversion gain sigma, I output")[1:5] == [
+        "sigma of 3 draws at tt", "", "0.18", ""]
+    assert table_row(text, "Supply current")[1] == "EN high, LO2 running, at tt"
+
+
+def test_sources_and_run_are_named(case, model):
+    text = generate(case)
+    words = " ".join(text.split())
+    assert table_row(text, "Conversion gain")[-1] == "schematic, lo_core extracted"
+    assert table_row(text, "LNA noise figure")[-1] == "schematic"
+    assert table_row(text, "Model gain error")[-1] == "model"
+    assert "whose verdict was SIGNOFF OPEN" in words
+    assert "The 1 dB point of the I output is -17.8 dBm." in words
+    assert "``gm_rref``: gm times Rref moves" in words
+    for name in datasheet.PLOTS.values():
+        size = (case / "doc" / name).stat().st_size
+        assert 0 < size < datasheet.PLOT_BYTES
+
+
+def test_missing_values_fail(case, model):
+    (case / "run/spec/values.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="values.csv was not written"):
+        generate(case)
+    assert not (case / "doc/datasheet.rst").exists()
+
+
+@pytest.mark.parametrize("line", [
+    "conv_gain,tt,29.7,dB",
+    "conv_gain,tt,29.7,dB,schematic,extra",
+    "conv_gain,tt,twenty,dB,schematic",
+    "conv_gain,tt,nan,dB,schematic",
+    "conv_gain,somewhere else,29.7,dB,schematic",
+])
+def test_garbled_line_fails(case, model, line):
+    with (case / "run/spec/values.csv").open("a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled line"):
+        generate(case)
+
+
+def test_missing_model_figure_fails(case, model):
+    log = case / "run/spec/model/ss_hot/command.log"
+    log.write_text(log.read_text().replace("ip1db_dbm = -17.79\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="model bench at ss_hot printed no ip1db_dbm"):
+        generate(case)
+
+
+def test_missing_limiter_figure_fails(case, model):
+    log = case / "run/spec/model/tt/command.log"
+    log.write_text(log.read_text().replace("mixer_sat_i_v = 3.0\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="printed no mixer_sat_i_v"):
+        generate(case)
+
+
+def test_limiters_must_give_the_printed_point(case, model):
+    log = case / "run/spec/model/tt/command.log"
+    log.write_text(log.read_text().replace("ip1db_i_dbm = -17.79", "ip1db_i_dbm = -15.00"))
+    with pytest.raises(datasheet.DatasheetError, match="against the model bench's ip1db_i_dbm"):
+        generate(case)
+
+
+def test_missing_model_run_fails(case, model):
+    shutil.rmtree(case / "run/spec/model/ff_hot")
+    with pytest.raises(datasheet.DatasheetError, match="no run at ff_hot"):
+        generate(case)
+
+
+def test_missing_grid_point_fails(case, model):
+    shutil.rmtree(case / "sweeps/model/spec/model/tt_temp_85.0_vdd_1.98")
+    with pytest.raises(datasheet.DatasheetError, match="at 1.98 V holds temperatures"):
+        generate(case)
+
+
+def test_without_the_model_module_fails(case, monkeypatch):
+    monkeypatch.setitem(sys.modules, "purebandfront.model", None)
+    with pytest.raises(datasheet.DatasheetError, match="purebandfront.model is not there"):
+        generate(case)
+
+
+def test_main_fails_plainly(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "none"), str(tmp_path), str(tmp_path)]) == 2
+    assert "datasheet:" in capsys.readouterr().err
