@@ -170,12 +170,20 @@ that its own gm times Rref stayed within 0.95 to 0.99 over the corners. The L 0.
 not follow. A 60/0.18 transconductor copy at 1 mA lost 11.9 % of its tt gm*Rref at ss_cold and
 gained 6.2 % at ff_hot, and the chain's gain spread came to 4.3 dB. The copies run at a gm/ID
 of about 12, where gm goes roughly as I^0.7 rather than I^0.5, so the 0.6 times tt current at
-ss_cold cost them more gm than it cost the pair. The pair is now 112/4 and 448/4 um at the
-copies' gm/ID, and Rref is one IF load unit so that the branch current stays near 90 uA. The
-copy then holds -5.2 % to +1.9 % over the five corners, and -9.5 % to +5.3 % over the
-crossings whose passives go against the transistors. A 30/0.18 transconductor tracked no
-better (-14 % to +9.5 % with the first core) and gave 3 dB less mixer gain, so it stayed at 60
-um. A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it needs a gate
+ss_cold cost them more gm than it cost the pair. Against the plan's 3 % on gm times Rref, three
+attempts are recorded:
+
+#. The first core, a 28/4 um pair at a gm/ID of about 7: the 60/0.18 um copy moved -11.9 % to
+   +6.2 % of its tt value.
+#. A 30/0.18 um transconductor with the same core: -14 % to +9.5 %, and 3 dB less mixer gain,
+   so the transconductor stayed at 60 um.
+#. The pair at 112/4 and 448/4 um, at the copies' own gm/ID, with Rref one IF load unit so that
+   the branch current stays near 90 uA: the copy holds -5.2 % to +1.9 % over the five corners,
+   and -9.5 % to +5.3 % over the crossings whose passives go against the transistors. This is
+   the circuit now, and the gain spread (3.83 dB on the drawn core) holds the specification's
+   4 dB with it.
+
+A servo that holds gm = 1/R on an L 0.18 replica pair was not built. For 3 % it needs a gate
 offset of about 60 mV against a pair offset of 2 mV, so each replica needs about 12 um^2 and
 carries more than one transconductor's current.
 
@@ -264,10 +272,19 @@ fall over 400 ps, but the driver NMOS still has only VDD less VLOW of drive, whi
 switch's own Vsg (0.79 V there). With the driver NMOS at 96 um (from 64) the lo bench gave a
 gate fall of 46 ps at tt, 98 ps at ss_hot and 99 ps at ff_hot. The slow edges cost switch
 current at the hot corners, and with it the current split (eta 0.78 at ss_hot against 0.86 at
-tt). By hand, a 60 ps fall at ff_hot needs a driver NMOS of about 200 um and a larger stage
-before it, about 1.5 mA more in the buffers, which the supply budget does not hold. Switches
-at L 0.15 um and 80 um wide cut the gate area by a third, but lowered eta to 0.81 at tt in the
-chain bench, so the switches stay at L 0.18 um.
+tt). Against the plan's 0.85, three attempts are recorded:
+
+#. The driver NMOS at 96 um from 64: the gates fall in 98 to 99 ps at the hot corners, and eta
+   stays at 0.78 at ss_hot and ff_hot. This is the circuit now.
+#. A 15 nH folding coil in place of 12 nH, in an exploratory run: eta at ss_hot rose by only
+   0.03.
+#. Switches at L 0.15 um and 80 um wide, which cut the gate area by a third: eta fell to 0.81
+   at tt in the chain bench, so the switches stay at L 0.18 um.
+
+By hand, a 60 ps fall at ff_hot needs a driver NMOS of about 200 um and a larger stage before
+it, about 1.5 mA more in the buffers, which the supply budget does not hold, and more switch
+current would take the IF common mode past 0.8 V. The hot-corner split is carried in the gain
+spread.
 
 Longer drivers overlapped in the deep n-well
 --------------------------------------------
