@@ -758,6 +758,7 @@ def build(header, netlist_path, run_dir, temperature):
         ("z_load_ohm", abs(model.lna_load(lna_parameters))),
         ("load_fit_rms", lna["load_fit_rms"]),
         ("r_lna_out_ohm", abs(lna["z_lna_side"])),
+        ("lna_g1", lna_stage.g1),
         ("lna_g3_per_v2", lna_stage.g3),
         ("lna_g5_per_v4", lna_stage.g5),
     ]
@@ -771,9 +772,11 @@ def build(header, netlist_path, run_dir, temperature):
             (f"rl_{path}_ohm", parameters.rl_ohm),
             (f"c_if_{path}_pf", parameters.c_if_pf),
             (f"f_if_pole_{path}_mhz", model.if_pole(parameters) / 1e6),
+            (f"mixer_g1_{path}", mixer_stages[path].g1),
             (f"mixer_g3_{path}_per_v2", mixer_stages[path].g3),
             (f"mixer_g5_{path}_per_v4", mixer_stages[path].g5),
         ]
+    figures.append(("compression_top_v", max(lna["levels"][0])))
     figures.append(("fit_error_max_db", max(fit_errors)))
     return figures
 

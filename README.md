@@ -48,6 +48,93 @@ capacitance (Design failures, "Triode quads lose the mixer gain").
 The plan behind these choices is in Architecture, its review in Design review and the failures
 met on the way in Design failures (all three under doc/).
 
+### Model
+
+The model (purebandfront/model.py) predicts the conversion gain, the I/Q error, the noise and
+the compression of the front end from block runs at one corner. The model bench
+(benches/model.py, bench model) makes those runs with lo_core from its drawing and the other
+blocks from their schematics, fits the model, and compares its gain with one whole-chain
+transient made the way the chain bench makes it. The chain run is only the comparison, so no
+parameter is taken from it. The block runs are:
+
+| Run | What it simulates |
+|---|---|
+| lna | the LNA with the pin model, the match and both mixers as load: .op, .ac at 1575 MHz, an .ac sweep of the output impedance from 1175 to 1975 MHz, .noise, and five RF levels from -30 to -6 dBm in 50 ns transients |
+| mixer | bias, lo_bias, lo_core and both mixers, fed from a Thevenin source with the LNA's own output impedance at 1575 MHz: one IF period after 60 ns at 8 mV, 250 mV and 500 mV (differential peak at the mixer input), with ammeters in the cascode drains, the folding nodes and the IF outputs |
+| noise | both mixers with the schematic quad held in one state (one gate of each pair at VLOW, the other at VDD), .noise at 1575.42 MHz |
+
+The LNA's gain from half the source EMF e to its differential output is Gm |Z_L|. The power
+that reaches each pin is the available power less the reflection and the loss of the Q 30
+coil, and it is burnt in the pin's real part R_in, so the gate drive is
+|vgs/e| = sqrt(eps (1 - |S11|^2) / (2 Rs R_in)) / (omega C_in) with Rs = 100 ohm, and
+Gm = a gm |vgs/e|. Z_L is the damped resonator of the thesis on low-voltage CMOS RF front ends
+(Section 3.5), Rpar in parallel with the coil, its loss and Rser, and with the capacitance on
+the output. L and Q come from the lna cell, and Rpar, Rser and C are fitted to the impedance
+sweep. The mixer's conversion gain is (2/pi) k c gm eta |Z_IF|. Each IF output sees the cell's
+own RL and capacitors, twice the 2 pF and half the 10 kohm of the load across the pair, which
+sets the IF pole. The I and Q gains come from each mixer's own parameters, the phase error
+from the mixer run's outputs, and the image rejection from both.
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in transient. We add to the LNA's noise figure the mixer's own noise read
+at 1575.42 MHz with the quads held, times pi^2/8 (white noise ahead of a hard-switched quad
+against the signal of both sidebands), and the IF loads' thermal noise at the IF, by Friis at
+the LNA output. Noise folded from the LO harmonics and the switches' noise while they commute
+are left out.
+
+For compression each stage's fundamental output amplitude is fitted against its input amplitude
+as a memoryless odd-order stage, y = x (g1 + g3 x^2 + g5 x^4), through its smallest level: the
+LNA on its five levels and each mixer on its three. The cascade's 1 dB point is quoted as the
+available power of the 100 ohm source, and it must fall within the measured levels of both
+stages.
+
+| Name | Unit | Meaning | Run |
+|---|---|---|---|
+| gm_lna_ms | mS | gm of one LNA input device (.op) | lna |
+| c_in_ff | fF | gate capacitance, pin current over omega vgs | lna |
+| r_in_ohm | ohm | real part at one LNA pin | lna |
+| match_efficiency | | share of the power into the match that reaches the pins (eps) | lna |
+| s11_db | dB | reflection into 100 ohm at 1575 MHz | lna |
+| cascode_share | | share of gm vgs delivered into the load (a) | lna |
+| l_load_nh | nH | load coil, read from the lna cell | netlist |
+| r_par_ohm, r_ser_ohm | ohm | damped resonator's Rpar and Rser, per side | lna |
+| c_load_pf | pF | capacitance on each LNA output | lna |
+| lna_nf_db | dB | LNA noise figure, source at 290 K | lna |
+| gm_lna_eff_ms, z_load_ohm | mS, ohm | the LNA's Gm and its differential load at 1575 MHz, from the model | lna |
+| r_lna_out_ohm | ohm | the LNA's own output impedance per side, which the mixer run's source copies | lna |
+| lna_g1, lna_g3_per_v2, lna_g5_per_v4 | 1, 1/V^2, 1/V^4 | LNA compression fit | lna |
+| gm_mix_i_ms, gm_mix_q_ms | mS | transconductor's RF current at the cascode drain over its gate voltage | mixer |
+| coupling_i, coupling_q | | gate voltage over the mixer input, through the 1 pF coupling (c) | mixer |
+| eta_i, eta_q | | share of the transconductor's RF current that reaches the quad rather than the folding resonator | mixer |
+| commutation_i, commutation_q | | quad's IF current over its RF current, relative to 2/pi (k) | mixer |
+| rl_i_ohm, rl_q_ohm | ohm | IF load resistor, DC level over DC current | mixer |
+| c_if_i_pf, c_if_q_pf | pF | cell's own capacitance on each IF output | mixer |
+| f_if_pole_i_mhz, f_if_pole_q_mhz | MHz | IF pole of the loaded output | mixer |
+| phase_error_deg | deg | I/Q phase error of the LO core, on the mixers' outputs | mixer |
+| mixer_g1_i, mixer_g3_i_per_v2, mixer_g5_i_per_v4 | 1, 1/V^2, 1/V^4 | mixer compression fit (and the same for Q) | mixer |
+| mixer_noise_nv | nV/sqrt(Hz) | mixer's own noise at its input, quads held | noise |
+
+The bench prints these and the figures gain_error_db (the larger of the I and Q differences
+between the model's conversion gain and the chain's), ip1db_dbm, dsb_nf_db, the model's and the
+chain's gains, the I/Q gain error and the image rejection. At the five corners it gave, with
+lo_core from its drawing (`signoff sim signoff/purebandfront.toml model --corner NAME`):
+
+| Corner | gain_error_db | Model gain I, Q (dB) | Chain gain I, Q (dB) | ip1db_dbm | dsb_nf_db (estimate) | Phase error (deg) | Image rejection (dB) | eta_i | commutation_i | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.07 | 29.85, 29.85 | 29.78, 29.78 | -18.9 | 3.31 | -0.09 | 62.2 | 0.906 | 0.921 | 194 |
+| ss_hot | 0.06 | 27.98, 27.98 | 27.93, 27.93 | -17.1 | 4.58 | -0.15 | 57.5 | 0.908 | 0.812 | 172 |
+| ff_cold | 0.07 | 31.76, 31.76 | 31.69, 31.69 | -20.3 | 2.18 | -0.04 | 69.6 | 0.917 | 0.914 | 184 |
+| ss_cold | 0.06 | 27.91, 27.91 | 27.86, 27.85 | -17.7 | 3.32 | 0.22 | 54.2 | 0.907 | 0.928 | 191 |
+| ff_hot | 0.07 | 29.01, 29.01 | 28.94, 28.94 | -18.5 | 3.98 | -0.09 | 61.8 | 0.903 | 0.837 | 184 |
+
+The model reads about 0.06 dB high at every corner, and nearly all of it is the damped-load
+fit's error at 1575 MHz (the LNA's .ac gain and the chain's LNA share agree within about
+0.01 dB, and so do the mixer run's gain and the chain's mixer share).
+The current split eta stays between 0.90 and 0.92, and the slower quad gate edges at ss_hot and
+ff_hot show instead as a lower commutation, 0.81 and 0.84 against 0.92 at tt. CPU time is that
+of one `signoff sim` of the bench, about two thirds of it in the three mixer transients and a
+quarter in the chain transient.
+
 ## Results
 
 The table is generated by `make readme` from the spec/values.csv of the last whole
