@@ -1,6 +1,8 @@
 # PureBandFront: tables, benches and sign-off
 CONFIG := signoff/purebandfront.toml
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
+comma := ,
+space := $(subst ,, )
 CROSSINGS := ss_cold_1v98,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,tt_high_rc,tt_low_rc
 
 # The post scripts that signoff runs call python3, so the project's venv goes first on PATH.
@@ -8,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners crossings mismatch readme datasheet datasheet-runs datasheet-doc test signoff layout extracted layout-plot pex clean
+.PHONY: typ tables lna-sweep corners model crossings mismatch readme datasheet datasheet-runs datasheet-doc test signoff layout extracted layout-plot pex clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -30,6 +32,10 @@ corners: $(PYTHON) extracted
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# the front-end model fitted from block runs at the five corners, against one chain transient each
+model: $(PYTHON) extracted
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --out build/model
 
 # crossings outside the locked corners, once; the pages record misses too
 crossings: $(PYTHON) extracted

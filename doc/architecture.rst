@@ -118,12 +118,15 @@ Quads and the current split
 The RF current splits between the folding tank (Rp about 950 ohm for 12 nH at Q 8) and the on
 switch's 1/gm. A switch at a gm/ID of 12 to 14 would leave the gate driver almost no drive at the
 hot corners (R20), so the switches are 100/0.18 um at about 0.62 mA and a gm/ID near 10. The
-switch current comes from ``IB_DIV`` through the VLOW replica, whose size sets the ratio. Read
-from the quad and cascode currents in a copy of the chain bench, eta is 0.86 at tt, 0.87 at
-ss_cold and 0.89 at ff_cold, but 0.78 at ss_hot and ff_hot, where the slower gate edges and a
-lower switch gm cost the split. A 15 nH folding coil raised eta at ss_hot by only 0.03 in an
-exploratory run, and more switch current would take the IF common mode past 0.8 V, so the
-hot-corner split stays below the 0.85 aim and its cost is carried in the gain spread.
+switch current comes from ``IB_DIV`` through the VLOW replica, whose size sets the ratio. The
+model bench reads the split as the quad's RF current over the cascode drain's, and gives eta
+0.90 to 0.92 at all five corners (the whole run named in the README's results). The slower gate
+edges at ss_hot and ff_hot show instead in the quad's commutation, its IF current over its RF
+current against 2/pi: 0.81 and 0.84 there against 0.92 at tt. An earlier reading from the quad
+and cascode currents in a copy of the chain bench took both together and gave 0.78 at the hot
+corners. A 15 nH folding coil raised that figure at ss_hot by only 0.03 in an exploratory run,
+and more switch current would take the IF common mode past 0.8 V, so the hot-corner switching
+loss is carried in the gain spread.
 
 LO drive
 --------

@@ -271,20 +271,24 @@ With the revised bias the divider swings 0.41 V at ff, 1.62 V, 125 C, so the gat
 fall over 400 ps, but the driver NMOS still has only VDD less VLOW of drive, which is the
 switch's own Vsg (0.79 V there). With the driver NMOS at 96 um (from 64) the lo bench gave a
 gate fall of 46 ps at tt, 98 ps at ss_hot and 99 ps at ff_hot. The slow edges cost switch
-current at the hot corners, and with it the current split (eta 0.78 at ss_hot against 0.86 at
-tt). Against the plan's 0.85, three attempts are recorded:
+current at the hot corners. Read from the quad and cascode currents in a copy of the chain
+bench, the mixer's share of its RF current was 0.78 at ss_hot and ff_hot against 0.86 at tt,
+and it was taken for the current split eta, against the plan's 0.85. Three attempts followed:
 
-#. The driver NMOS at 96 um from 64: the gates fall in 98 to 99 ps at the hot corners, and eta
-   stays at 0.78 at ss_hot and ff_hot. This is the circuit now.
-#. A 15 nH folding coil in place of 12 nH, in an exploratory run: eta at ss_hot rose by only
-   0.03.
-#. Switches at L 0.15 um and 80 um wide, which cut the gate area by a third: eta fell to 0.81
-   at tt in the chain bench, so the switches stay at L 0.18 um.
+#. The driver NMOS at 96 um from 64: the gates fall in 98 to 99 ps at the hot corners, and the
+   figure stays at 0.78 at ss_hot and ff_hot. This is the circuit now.
+#. A 15 nH folding coil in place of 12 nH, in an exploratory run: the figure at ss_hot rose by
+   only 0.03.
+#. Switches at L 0.15 um and 80 um wide, which cut the gate area by a third: the figure fell to
+   0.81 at tt in the chain bench, so the switches stay at L 0.18 um.
 
-By hand, a 60 ps fall at ff_hot needs a driver NMOS of about 200 um and a larger stage before
-it, about 1.5 mA more in the buffers, which the supply budget does not hold, and more switch
-current would take the IF common mode past 0.8 V. The hot-corner split is carried in the gain
-spread.
+The model bench later split the figure in two. The quad's RF current over the cascode drain's,
+which is the split that the plan means, is 0.90 to 0.92 at every corner, and the loss at the hot
+corners is in the commutation (0.81 at ss_hot and 0.84 at ff_hot against 0.92 at tt), so the
+plan's 0.85 on eta is held. By hand, gate edges fast enough to restore the commutation at ff_hot
+(a 60 ps fall) need a driver NMOS of about 200 um and a larger stage before it, about 1.5 mA
+more in the buffers, which the supply budget does not hold. The switching loss is carried in
+the gain spread.
 
 Longer drivers overlapped in the deep n-well
 --------------------------------------------

@@ -116,24 +116,15 @@ stages.
 
 The bench prints these and the figures gain_error_db (the larger of the I and Q differences
 between the model's conversion gain and the chain's), ip1db_dbm, dsb_nf_db, the model's and the
-chain's gains, the I/Q gain error and the image rejection. At the five corners it gave, with
-lo_core from its drawing (`signoff sim signoff/purebandfront.toml model --corner NAME`):
-
-| Corner | gain_error_db | Model gain I, Q (dB) | Chain gain I, Q (dB) | ip1db_dbm | dsb_nf_db (estimate) | Phase error (deg) | Image rejection (dB) | eta_i | commutation_i | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.07 | 29.85, 29.85 | 29.78, 29.78 | -18.9 | 3.31 | -0.09 | 62.2 | 0.906 | 0.921 | 194 |
-| ss_hot | 0.06 | 27.98, 27.98 | 27.93, 27.93 | -17.1 | 4.58 | -0.15 | 57.5 | 0.908 | 0.812 | 172 |
-| ff_cold | 0.07 | 31.76, 31.76 | 31.69, 31.69 | -20.3 | 2.18 | -0.04 | 69.6 | 0.917 | 0.914 | 184 |
-| ss_cold | 0.06 | 27.91, 27.91 | 27.86, 27.85 | -17.7 | 3.32 | 0.22 | 54.2 | 0.907 | 0.928 | 191 |
-| ff_hot | 0.07 | 29.01, 29.01 | 28.94, 28.94 | -18.5 | 3.98 | -0.09 | 61.8 | 0.903 | 0.837 | 184 |
-
-The model reads about 0.06 dB high at every corner, and nearly all of it is the damped-load
-fit's error at 1575 MHz (the LNA's .ac gain and the chain's LNA share agree within about
-0.01 dB, and so do the mixer run's gain and the chain's mixer share).
-The current split eta stays between 0.90 and 0.92, and the slower quad gate edges at ss_hot and
-ff_hot show instead as a lower commutation, 0.81 and 0.84 against 0.92 at tt. CPU time is that
-of one `signoff sim` of the bench, about two thirds of it in the three mixer transients and a
-quarter in the chain transient.
+chain's gains, the I/Q gain error and the image rejection. The results table below gives the
+three row figures at the five corners, and the datasheet (doc/datasheet.rst) the rest. In that
+run the model reads 0.06 to 0.07 dB above the chain at every corner, and nearly all of it is the
+damped-load fit's error at 1575 MHz: the LNA's .ac gain and the chain's LNA share agree within
+about 0.01 dB, and so do the mixer run's gain and the chain's mixer share. The current split eta
+stays between 0.90 and 0.92, and the slower quad gate edges at ss_hot and ff_hot show instead as
+a lower commutation, 0.81 and 0.84 against 0.92 at tt. One corner of the bench takes about
+3 CPU-minutes, two thirds of it in the three mixer transients and a quarter in the chain
+transient.
 
 ## Results
 
