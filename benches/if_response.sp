@@ -8,6 +8,7 @@ PureBandFront IF response: one mixer's IF side with its quad held in one state
 vdd vdd 0 {vdd}
 
 xbias vdd 0 vdd ib_lna vb_mix vc_mix ib_div bias
+* IB_LNA into a diode in place of the LNA's reference
 xlnaref ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xlobias vdd 0 vdd ib_div vck vlow vlow lo_bias
 

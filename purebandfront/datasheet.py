@@ -170,19 +170,27 @@ def model_figures(run, corners=CORNERS):
     return {corner: runs[corner] for corner in corners}
 
 
-def bench_source(run, bench):
-    """Which netlists a bench simulated: the model, or schematics with the extracted cells named."""
-    if bench == "model":
-        return "model"
+def extracted_cells(run, bench):
+    """The cells that a bench's runs simulated from an extraction, read from their cells.spice."""
+    listed = list((Path(run) / "spec" / bench).glob("*/cells.spice"))
+    if not listed:
+        raise DatasheetError(f"no cells.spice under {Path(run) / 'spec' / bench}")
     extracted = set()
-    for cells in (Path(run) / "spec" / bench).glob("*/cells.spice"):
+    for cells in listed:
         for line in cells.read_text(errors="replace").splitlines():
             match = re.match(r"^\* (\w+), extracted", line)
             if match:
                 extracted.add(match[1])
-    if extracted:
-        return f"schematic, {', '.join(sorted(extracted))} extracted"
-    return "schematic"
+    return extracted
+
+
+def netlist_source(run, bench):
+    extracted = extracted_cells(run, bench)
+    return f"schematic, {joined(sorted(extracted))} extracted" if extracted else "schematic"
+
+
+def bench_source(run, bench):
+    return "model" if bench == "model" else netlist_source(run, bench)
 
 
 def git(*args):
@@ -468,7 +476,7 @@ def plot_if(curves, path):
     axes.set_xticks([1, 2, 5, 10, 20, 40], ["1", "2", "5", "10", "20", "40"])
     axes.set_xlabel("IF (MHz)")
     axes.set_ylabel("IF response, relative to 15.75 MHz (dB)")
-    axes.set_title("IF response, mixer and quad schematics, .ac")
+    axes.set_title("IF response of one mixer and quad, .ac")
     axes.legend(fontsize=8)
     save(plt, fig, path)
 
@@ -488,36 +496,46 @@ def plot_irr(draws, limit, path):
     save(plt, fig, path)
 
 
-# The limiter stages of the model at tt, which the model bench prints with its parameters
-LIMITER_FIGURES = ("lna_limiter_gain", "lna_sat_v", "mixer_limiter_gain_i", "mixer_sat_i_v")
+# the model's two odd-order stages at tt, the LNA and then the I mixer
+STAGE_FIGURES = ("lna_g1", "lna_g3_per_v2", "lna_g5_per_v4",
+                 "mixer_g1_i", "mixer_g3_i_per_v2", "mixer_g5_i_per_v4")
 IF_LOAD_OHM = 10e3
 
 
 def compression(parameters):
-    """Available input power, IF output power into the 10 kohm load and the 1 dB point, from
-    the model's two limiter stages (LNA and I mixer) at tt."""
+    """Available input power, I output power into the 10 kohm load and the 1 dB point, from
+    the model's stages at tt. The curve stops at the largest level that the fit saw."""
     try:
         model = importlib.import_module("purebandfront.model")
     except ImportError as error:
         raise DatasheetError(f"purebandfront.model is not there ({error}), so no compression plot")
-    absent = [name for name in (*LIMITER_FIGURES, "ip1db_i_dbm") if name not in parameters]
+    absent = [name for name in (*STAGE_FIGURES, "compression_top_v", "ip1db_i_dbm")
+              if name not in parameters]
     if absent:
         raise DatasheetError(f"model bench at tt printed no {', '.join(absent)}, so no compression plot")
-    lna_gain, lna_saturation, mixer_gain, mixer_saturation = (parameters[name] for name in LIMITER_FIGURES)
-    stages = [model.Limiter(lna_gain, lna_saturation), model.Limiter(mixer_gain, mixer_saturation)]
-    top = 4 * lna_saturation / lna_gain
+    lna = model.OddStage(*(parameters[name] for name in STAGE_FIGURES[:3]))
+    mixer = model.OddStage(*(parameters[name] for name in STAGE_FIGURES[3:]))
+    top = parameters["compression_top_v"]
     try:
-        point = model.available_power_dbm(model.input_compression(stages, top))
+        point_amplitude = model.input_compression([lna, mixer], top)
+        point = model.available_power_dbm(point_amplitude)
     except model.ModelError as error:
         raise DatasheetError(f"model compression at tt: {error}")
-    if abs(point - parameters["ip1db_i_dbm"]) > 0.1:
-        raise DatasheetError(f"the limiters give a 1 dB point of {point:.2f} dBm against the "
-                             f"model bench's ip1db_i_dbm of {parameters['ip1db_i_dbm']:.2f} dBm")
 
-    amplitude = np.logspace(np.log10(top) - 3, np.log10(top), 121)
-    output = amplitude
-    for stage in stages:
-        output = stage(output)
+    # The bench prints its figures to four decimals, so the rebuilt point may differ a little.
+    if abs(point - parameters["ip1db_i_dbm"]) > 0.05:
+        raise DatasheetError(f"the model's stages give a 1 dB point of {point:.2f} dBm against "
+                             f"the model bench's ip1db_i_dbm of {parameters['ip1db_i_dbm']:.2f} dBm")
+
+    # The odd-order fits turn over outside their levels, so the curve stops at 3 dB of
+    # compression, or earlier where the output stops rising.
+    amplitude = np.geomspace(top * 1e-2, top, 201)
+    output = mixer(lna(amplitude))
+    change = 20 * np.log10(np.abs(output / (lna.gain * mixer.gain * amplitude)))
+    keep = np.cumprod((output > 0) & (change > -3) & (np.diff(output, prepend=0) > 0)).astype(bool)
+    if amplitude[keep][-1] < point_amplitude:
+        raise DatasheetError("the model's stages stop rising before their 1 dB point")
+    amplitude, output = amplitude[keep], output[keep]
     input_dbm = np.array([model.available_power_dbm(value) for value in amplitude])
     output_dbm = 10 * np.log10(output ** 2 / (2 * IF_LOAD_OHM) / 1e-3)
     linear = output_dbm[0] + input_dbm - input_dbm[0]
@@ -526,14 +544,18 @@ def compression(parameters):
 
 def plot_compression(curve, path):
     input_dbm, output_dbm, linear, p1db = curve
-    plt, fig, axes = figure()
-    axes.plot(input_dbm, output_dbm, label="model")
-    axes.plot(input_dbm, linear, ":", color="0.5", label="linear")
-    axes.axvline(p1db, color="k", linewidth=0.8, label=f"1 dB point, {p1db:.1f} dBm")
-    axes.set_xlabel("Available power at the pin (dBm)")
-    axes.set_ylabel("I output power into 10 kohm (dBm)")
-    axes.set_title("Input compression at tt, from the model")
-    axes.legend(fontsize=8)
+    plt, fig, (top, bottom) = figure(2)
+    top.plot(input_dbm, output_dbm, label="model")
+    top.plot(input_dbm, linear, ":", color="0.5", label="small-signal line")
+    bottom.plot(input_dbm, output_dbm - linear)
+    bottom.axhline(-1, color="0.6", linewidth=0.8)
+    for axes in (top, bottom):
+        axes.axvline(p1db, color="k", linewidth=0.8)
+    top.set_ylabel("I output into\n10 kohm (dBm)")
+    bottom.set_ylabel("Gain change (dB)")
+    bottom.set_xlabel("Available power at the pin (dBm)")
+    top.set_title(f"Input compression at tt, from the model: 1 dB point {p1db:.1f} dBm")
+    top.legend(fontsize=8)
     save(plt, fig, path)
 
 
@@ -647,9 +669,27 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     curve = compression(models[TYPICAL])
     if not (doc / LAYOUT).is_file():
         raise DatasheetError(f"{doc / LAYOUT} is missing; make layout-plot draws it")
+    if "f_if_pole_i_mhz" not in models[TYPICAL]:
+        raise DatasheetError("model bench at tt printed no f_if_pole_i_mhz")
     for corner in IF_CORNERS:
         if "if_pole_mhz" not in if_figures[corner]:
             raise DatasheetError(f"if_response at {corner} printed no if_pole_mhz")
+
+    common_mode = [value for found in values["if_common_mode"].values.values() for value in found]
+    startup = values["bias_startup"].values
+    powerdown = values["powerdown_current"].values
+    model_errors = [figures["gain_error_db"] for figures in models.values()]
+    grid_errors = [abs(point[1] - point[3]) for points in grid.values() for point in points]
+    pole = min(figures["if_pole_mhz"] for figures in if_figures.values())
+    droop = max(if_droop(found) for found in response.values())
+    draw_counts = joined([f"{len(found)} at {corner}" for corner, found in draws.items()])
+    grid_source = netlist_source(sweeps / "model", "model")
+    lna_source = netlist_source(sweeps / "curves", "lna_curves")
+    if_source = netlist_source(sweeps / "curves", "if_response")
+    irr_source = netlist_source(run, "irr")
+    benches = {row["figure"].split(".")[0] for row in rows if row["name"] not in LEFT_OUT}
+    extracted = sorted(set().union(*[extracted_cells(run, bench) for bench in benches
+                                     if bench != "model"]))
 
     plot_gain(grid, doc / PLOTS["gain"])
     plot_lna(lna, doc / PLOTS["lna"])
@@ -657,18 +697,6 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     plot_irr(draws, irr_limit, doc / PLOTS["irr"])
     plot_compression(curve, doc / PLOTS["compression"])
 
-    # figures quoted in the text
-    common_mode = [value for found in values["if_common_mode"].values.values() for value in found]
-    startup = values["bias_startup"].values
-    powerdown = values["powerdown_current"].values
-    model_errors = [figures["gain_error_db"] for figures in models.values()]
-    grid_errors = [abs(point[1] - point[3]) for points in grid.values() for point in points]
-    pole = min(figures["if_pole_mhz"] for figures in if_figures.values())
-    droop = max(if_droop(curve_) for curve_ in response.values())
-    draw_counts = joined([f"{len(found)} at {corner}" for corner, found in draws.items()])
-    sources = {bench_source(run, row["figure"].split(".")[0]) for row in rows
-               if row["name"] not in LEFT_OUT}
-    extracted = sorted({cell for source in sources for cell in re.findall(r"(\w+) extracted", source)})
     if verdict is None:
         origin = (f"the run ``signoff sim {config}`` in {run} ({name}) at {joined(covered)} alone, "
                   "which is not a whole run and has no verdict,")
@@ -731,9 +759,9 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
         *heading("Conversion gain over temperature and supply"),
         f".. image:: {PLOTS['gain']}", "",
         paragraph(
-            "The model's gain of the I output (lines) against the chain bench on transistors",
-            "(points) at tt process from -40 to 125 C at 1.62, 1.8 and 1.98 V, from ``signoff sim``",
-            "of the model bench over that grid. The two differ by at most",
+            "The model's gain of the I output (lines) against the whole chain on transistors",
+            f"({grid_source}, points) at tt process from -40 to 125 C at 1.62, 1.8 and 1.98 V,",
+            "from ``signoff sim`` of the model bench over that grid. The two differ by at most",
             f"{max(grid_errors):.2f} dB on the grid, and the model's gain error is at most",
             f"{max(abs(error) for error in model_errors):.2f} dB at the corners of the run.",
             "Plot by purebandfront/datasheet.py."), "",
@@ -741,31 +769,34 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
         f".. image:: {PLOTS['lna']}", "",
         paragraph(
             "S11 into 100 ohm differential with the pin model, and the LNA's noise figure with",
-            "the source at 290 K, from .ac and .noise on the LNA schematic loaded by both mixers",
-            f"(benches/lna_curves.sp) at {joined(CURVE_CORNERS)}. The grey lines mark 1570 and",
+            f"the source at 290 K, from .ac and .noise ({lna_source}) on the LNA loaded by both",
+            f"mixers (benches/lna_curves.sp) at {joined(CURVE_CORNERS)}. The grey lines mark 1570 and",
             "1581 MHz. Plot by purebandfront/datasheet.py."), "",
         *heading("IF response"),
         f".. image:: {PLOTS['if']}", "",
         paragraph(
             "The differential transimpedance of one mixer's IF side relative to its value at",
-            "15.75 MHz, from .ac on the schematics of the mixer and one quad with the quad held",
-            "in one state (benches/if_response.sp). The test current goes in at the IF nodes,",
+            f"15.75 MHz, from .ac ({if_source}) on the mixer and one quad with the quad held in",
+            "one state (benches/if_response.sp). The test current goes in at the IF nodes,",
             "where the on switches deliver the down-converted current, and the RF side's tanks",
             f"are left out. The 3 dB point is at {pole:.0f} MHz or above at {joined(IF_CORNERS)},",
-            f"and the response falls by at most {droop:.2f} dB from 2 to 20 MHz.",
+            f"and the response falls by at most {droop:.2f} dB from 2 to 20 MHz. The model's IF",
+            f"pole at tt, from its fitted IF load, is at {models[TYPICAL]['f_if_pole_i_mhz']:.0f} MHz.",
             "Plot by purebandfront/datasheet.py."), "",
         *heading("Image rejection over mismatch"),
         f".. image:: {PLOTS['irr']}", "",
         paragraph(
             f"Image rejection of the run's fixed-seed mismatch draws ({draw_counts}), untrimmed,",
-            "from the irr bench. Plot by purebandfront/datasheet.py."), "",
+            f"from the irr bench ({irr_source}). Plot by purebandfront/datasheet.py."), "",
         *heading("Input compression"),
         f".. image:: {PLOTS['compression']}", "",
         paragraph(
             "Power of the I output into its 10 kohm load against the available power at the pin,",
-            "from the front-end model's two limiter stages (LNA and mixer) fitted at tt. The 1 dB",
-            "point of the I output is",
-            f"{curve[3]:.1f} dBm. Plot by purebandfront/datasheet.py."), "",
+            "and its departure from the small-signal line, from the front-end model's two",
+            "odd-order stages (LNA and mixer) fitted at tt. The curve stops at 3 dB of",
+            "compression or at the largest level that the fits saw, because the fitted",
+            f"polynomials turn over beyond. The 1 dB point of the I output is {curve[3]:.1f} dBm.",
+            "Plot by purebandfront/datasheet.py."), "",
         *heading("Layout of the LO core"),
         f".. image:: {LAYOUT}", "",
         "The drawn LO core. Picture by layout/plot.py (``make layout-plot``).", "",

@@ -1,7 +1,6 @@
 import itertools
 import shutil
 import sys
-import types
 from pathlib import Path
 
 import numpy as np
@@ -18,39 +17,6 @@ def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-class Limiter:
-    def __init__(self, gain, saturation):
-        self.gain, self.saturation = gain, saturation
-
-    def __call__(self, amplitude):
-        return self.saturation * np.tanh(self.gain * np.asarray(amplitude) / self.saturation)
-
-
-def input_compression(stages, top):
-    amplitude = np.logspace(np.log10(top) - 4, np.log10(top), 200001)
-    output = amplitude
-    for stage in stages:
-        output = stage(output)
-    shortfall = 20 * np.log10(output / (stages[0].gain * stages[1].gain * amplitude))
-    return amplitude[np.argmax(shortfall <= -1)]
-
-
-def available_power_dbm(half_emf_amplitude):
-    return 10 * np.log10((2 * half_emf_amplitude) ** 2 / 800 / 1e-3)
-
-
-@pytest.fixture
-def model(monkeypatch):
-    """A stand-in for purebandfront.model with its compression functions."""
-    module = types.ModuleType("purebandfront.model")
-    module.Limiter = Limiter
-    module.input_compression = input_compression
-    module.available_power_dbm = available_power_dbm
-    module.ModelError = ValueError
-    monkeypatch.setitem(sys.modules, "purebandfront.model", module)
-    return module
-
-
 def write_curve(path, names, columns):
     lines = [" ".join(names)]
     lines += [" ".join(f"{value:.6e}" for value in row) for row in zip(*columns)]
@@ -63,6 +29,7 @@ def make_sweeps(folder):
             run = folder / "model/spec/model" / f"tt_temp_{temp:.1f}_vdd_{vdd}"
             run.mkdir(parents=True)
             gain = 29.8 - 0.01 * (temp - 27) + 2 * (vdd - 1.8)
+            run.joinpath("cells.spice").write_text("* lo_core, extracted by the project\n")
             run.joinpath("command.log").write_text(
                 f"model_gain_i_db = {gain - 0.2}\nmodel_gain_q_db = {gain - 0.1}\n"
                 f"chain_gain_i_db = {gain}\nchain_gain_q_db = {gain}\n")
@@ -74,6 +41,7 @@ def make_sweeps(folder):
         write_curve(run / "s11.txt", ["frequency", "s11_db", "gain_db"], [frequency, s11, s11 * 0 + 17])
         write_curve(run / "nf.txt", ["frequency", "nf_db"], [frequency, 2.2 + 0 * frequency])
         run.joinpath("run.log").write_text("s11_band_db = -25\n")
+        run.joinpath("cells.spice").write_text("* lna\n")
     frequency = np.logspace(6, 8, 81)
     for corner in datasheet.IF_CORNERS:
         run = folder / "curves/spec/if_response" / corner
@@ -81,6 +49,7 @@ def make_sweeps(folder):
         response = 62.7 - 10 * np.log10(1 + (frequency / 50e6) ** 2)
         write_curve(run / "if_response.txt", ["frequency", "zif_db"], [frequency, response])
         run.joinpath("run.log").write_text("if_pole_mhz = 50.0\n")
+        run.joinpath("cells.spice").write_text("* mixer\n")
 
 
 @pytest.fixture
@@ -117,7 +86,7 @@ def test_spread_picks_min_and_max_in_any_order(values):
     assert (low, middle, high) == (1.0, 2.0, 3.0)
 
 
-def test_table_picks_min_typ_max(case, model):
+def test_table_picks_min_typ_max(case):
     text = generate(case)
     # conv_gain rises from ss to ff in the file, lna_nf falls
     assert table_row(text, "Conversion gain")[1:7] == [
@@ -134,21 +103,21 @@ def test_table_picks_min_typ_max(case, model):
     assert table_row(text, "Supply current")[1] == "EN high, LO2 running, at tt"
 
 
-def test_sources_and_run_are_named(case, model):
+def test_sources_and_run_are_named(case):
     text = generate(case)
     words = " ".join(text.split())
     assert table_row(text, "Conversion gain")[-1] == "schematic, lo_core extracted"
     assert table_row(text, "LNA noise figure")[-1] == "schematic"
     assert table_row(text, "Model gain error")[-1] == "model"
     assert "whose verdict was SIGNOFF OPEN" in words
-    assert "The 1 dB point of the I output is -17.8 dBm." in words
+    assert "The 1 dB point of the I output is -15.8 dBm." in words
     assert "``gm_rref``: gm times Rref moves" in words
     for name in datasheet.PLOTS.values():
         size = (case / "doc" / name).stat().st_size
         assert 0 < size < datasheet.PLOT_BYTES
 
 
-def test_missing_values_fail(case, model):
+def test_missing_values_fail(case):
     (case / "run/spec/values.csv").unlink()
     with pytest.raises(datasheet.DatasheetError, match="values.csv was not written"):
         generate(case)
@@ -162,41 +131,41 @@ def test_missing_values_fail(case, model):
     "conv_gain,tt,nan,dB,schematic",
     "conv_gain,somewhere else,29.7,dB,schematic",
 ])
-def test_garbled_line_fails(case, model, line):
+def test_garbled_line_fails(case, line):
     with (case / "run/spec/values.csv").open("a") as handle:
         handle.write(line + "\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled line"):
         generate(case)
 
 
-def test_missing_model_figure_fails(case, model):
+def test_missing_model_figure_fails(case):
     log = case / "run/spec/model/ss_hot/command.log"
-    log.write_text(log.read_text().replace("ip1db_dbm = -17.79\n", ""))
+    log.write_text(log.read_text().replace("ip1db_dbm = -15.80\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="model bench at ss_hot printed no ip1db_dbm"):
         generate(case)
 
 
-def test_missing_limiter_figure_fails(case, model):
+def test_missing_stage_figure_fails(case):
     log = case / "run/spec/model/tt/command.log"
-    log.write_text(log.read_text().replace("mixer_sat_i_v = 3.0\n", ""))
-    with pytest.raises(datasheet.DatasheetError, match="printed no mixer_sat_i_v"):
+    log.write_text(log.read_text().replace("mixer_g3_i_per_v2 = -1.0\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="printed no mixer_g3_i_per_v2"):
         generate(case)
 
 
-def test_limiters_must_give_the_printed_point(case, model):
+def test_stages_must_give_the_printed_point(case):
     log = case / "run/spec/model/tt/command.log"
-    log.write_text(log.read_text().replace("ip1db_i_dbm = -17.79", "ip1db_i_dbm = -15.00"))
+    log.write_text(log.read_text().replace("ip1db_i_dbm = -15.80", "ip1db_i_dbm = -15.00"))
     with pytest.raises(datasheet.DatasheetError, match="against the model bench's ip1db_i_dbm"):
         generate(case)
 
 
-def test_missing_model_run_fails(case, model):
+def test_missing_model_run_fails(case):
     shutil.rmtree(case / "run/spec/model/ff_hot")
     with pytest.raises(datasheet.DatasheetError, match="no run at ff_hot"):
         generate(case)
 
 
-def test_missing_grid_point_fails(case, model):
+def test_missing_grid_point_fails(case):
     shutil.rmtree(case / "sweeps/model/spec/model/tt_temp_85.0_vdd_1.98")
     with pytest.raises(datasheet.DatasheetError, match="at 1.98 V holds temperatures"):
         generate(case)
