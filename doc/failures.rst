@@ -379,9 +379,9 @@ The third trial was later taken for another reason, because the extracted core s
 ss_cold without it (see "Extracted core stalled at ss_cold"). A whole run on the schematic
 without wiring estimates then gives 29.38 dB on draw 17. The row stays open with that figure.
 
-On the drawn core the worst of the 20 draws fell to 20.88 dB (draw 3), because the layout draws
-the buffer NMOS in 2 um fingers and the kit shifts a narrow finger's threshold further at ss.
-A fourth trial emulated 4 um fingers on the merged netlist of the drawing (every buffer NMOS of
+On the drawn core the worst of the 20 draws fell to 20.88 dB (draw 3). The layout draws the
+buffer NMOS in 2 um fingers, and the kit shifts a narrow finger's threshold further at ss, so a
+fourth trial emulated 4 um fingers on the merged netlist of the drawing (every buffer NMOS of
 2 um fingers rewritten as half as many 4 um fingers, wiring unchanged) and ran the irr bench
 on the same 20 draws at ss_cold (`signoff sim signoff/purebandfront.toml irr --corner ss_cold
 --samples 20` on a copy holding that netlist). The worst draw rose only to 23.86 dB (draw 3,
