@@ -128,17 +128,103 @@ corners. A 15 nH folding coil raised that figure at ss_hot by only 0.03 in an ex
 and more switch current would take the IF common mode past 0.8 V, so the hot-corner switching
 loss is carried in the gain spread.
 
-LO drive
---------
+LO conversion
+-------------
 
-The quad gates swing from VDD down to VLOW. At ff, 1.62 V, 125 C the first VLOW sat at 0.88 V and
-left the last buffer NMOS 0.74 V of drive, so the gates fell over about 400 ps of a 641 ps LO
-period. The driver NMOS is 96 um in a deep n-well with its body at VLOW, three times its PMOS, and the
-stage before it is retapered. The gates then fall in 47 ps at tt, 29 ps at ff_cold and about
-100 ps at ss_hot and ff_hot (lo bench). A 60 ps fall at ff_hot would need a driver of about
-200 um and about 1.5 mA more in the buffers, which the supply budget does not hold. The divider's
-swing is set by IB_DIV times the latch load, which the V/R law holds (0.41 to 0.48 V over the
-corners), and the latches divide at ss_cold with IB_DIV at 70 uA, 30 % below its design value.
+The divider's outputs are CML, about 0.45 V a side around VDD less 0.23 V. In the first drawn
+core each of them reached its gate line through an AC-coupled inverter held at its own trip
+point by a feedback resistor, then a second stage and a taper. At ss_cold that first stage sat
+near threshold, and its output was a 0.75 V triangle whose slope where the second stage trips
+was about 2.4 mV/ps, so every mV of trip-point offset between the two stages became 0.4 ps, or
+0.25 degree at 1559 MHz. The worst of 100 irr draws at ss_cold rejected the image by 17.75 dB,
+with a phase error sigma of 3.5 degrees. Wider devices did not help, because the slope and not
+the offset was the lever.
+
+The timing decision is now taken on the divider's differential signal. Each gate line has its
+own converter, an NMOS pair DC-coupled to one divider pair with a PMOS mirror load and a tail
+mirrored from NB, the latch tails' gate line, so its current follows IB_DIV. The gip converter
+takes ip on its output side and in on its diode side, and the gin converter the reverse, and
+the Q lines likewise. The two lines of a quad then switch on one differential edge with
+opposite signs. Three inverters tapered by about three follow, then the gate driver as before
+(32 um PMOS, 96 um NMOS in a deep n-well returning to VLOW). With four inversions after the
+converter, a switch conducts while its divider output is high, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Why
+   * - pair xa, xb
+     - 10/0.15
+     - about 4 mV of Vt sigma a device; 20 fF on each divider output, against the 300 fF
+       coupling caps of the first core
+   * - mirror xla, xlb
+     - 8/0.15
+     - pulls the converter output to VDD, so the first inverter sees a full high level
+   * - tail xtail
+     - 24/0.25
+     - three times IB_DIV's reference density, 300 uA at tt; falls to zero with NB when EN is
+       low
+   * - inverters 2, 3, 4
+     - 6 and 2, 16 and 8, 48 (L 0.18) and 20
+     - taper of about three into the driver's 130 fF; the first trips above mid-supply, since
+       the converter output swings from its tail node (about 0.6 V) to VDD
+   * - park xpark
+     - 0.5/0.15
+     - holds the converter output at VDD with EN low, so every inverter is static and every
+       quad gate parks at VDD
+
+The divider's differential edge is about 14 mV/ps at ss_cold, six times the old first stage's
+slope. Sigma budget of one gate line's timing at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Estimate
+   * - converter offset, about 6 mV (pair and mirror), over 14 mV/ps
+     - 0.45 ps
+   * - first inverter's trip point, about 6 mV, over the converter's edge (300 uA into about
+       20 fF, 15 mV/ps)
+     - 0.4 ps
+   * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
+     - 0.5 ps
+   * - one line
+     - 0.8 ps, 0.45 degree
+
+A quad's differential drive crosses at the mean of its two lines, so the I drive's timing
+has about 0.7 times one line's sigma and the phase error between I and Q about one line's:
+0.45 degree at ss_cold against a target of 0.7 degree at every corner. With 0.1 dB of gain
+error, 0.7 degree gives about 35 dB on the worst of 100 draws. The lo_quadrature row of the
+drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has room.
+
+The converters draw 1.2 mA from IB_DIV at tt and the self-biased first stages' standing
+current goes, so the buffers stay at or under the 7.9 mA of the first drawn core (lo bench at
+tt). No stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near
+0.6 V and its tail keeps about 0.4 V, and every inverter sees an edge of 15 mV/ps or more.
+
+Gate drive at the skew corners
+------------------------------
+
+The quad gates swing from VDD down to VLOW, and the driver NMOS pulls them down with only VDD
+less VLOW, which is the switch's own Vsg. At fs, 1.62 V, 125 C with high passives the PMOS
+switch is fast, so its replica puts VLOW at 0.88 V, while the driver NMOS is slow and hot with
+0.74 V of drive. The lo bench on the drawn core there leaves every gate between 1.12 and
+1.82 V, the switches carry 7 uA against 0.6 mA, and the chain's IF common mode falls to
+19 mV. The schematic core reaches 0.84 V for an instant and carries 0.10 mA. At sf, 125 C the
+gates reach 0.62 V against a VLOW of 0.77 V and the switches carry 0.37 mA. The cause is the
+driver's pull-down at fs_hot, with the wiring's 51 fF a gate line on top of the switch gates,
+and the gates overshoot VDD by about 0.2 V at every corner through the switches' own
+capacitance. The fix belongs in the driver: a pull-down that is strong where the NMOS is weak
+(a PMOS beside it, gate driven from the stage before, whose Vsg is VLOW itself and is largest
+where the PMOS switch is fast), or a wider driver NMOS if the buffers' current allows. Each
+gate must reach within 10 % of its swing of VLOW and settle in the chain at fs and sf at both
+temperature ends.
+
+The divider's swing is set by IB_DIV times the latch load, which the V/R law holds (0.33 to
+0.47 V over the corners and skew corners), and the latches divide at ss_cold with IB_DIV at
+70 uA, 30 % below its design value.
 
 VLOW loop
 ---------
@@ -146,14 +232,24 @@ VLOW loop
 VLOW is set by a replica PMOS, an eighth of a quad switch, which senses VLOW on a line of its
 own. An integrator holds the replica at exactly IB_DIV and sinks the standing current and all
 the gate charge through a shunt of its own. A proportional path sets the crossover through a
-second shunt that runs at a fixed 0.4 mA whatever the LO does, so the loop's second pole no
+second shunt that runs at a fixed current whatever the LO does, so the loop's second pole no
 longer moves with the drivers' gate charge, which vanishes while EN is high and LO2 idle. A
-standing current of 0.5 mA from VDD into VLOW keeps both shunts conducting. The loop is a
-feedback amplifier with a locked row: phase margin at least 45 degrees at every corner, from a
-loop-gain .ac at the idle operating point (the vlow bench, by double injection at the sense
-line, which also prints loop gain and crossover, and the same with the running gate charge
-injected as DC). A row of the project's own reads the margin again from the overshoot of a
-small current step into VLOW with LO2 running.
+standing current of 0.5 mA from VDD into VLOW keeps both shunts conducting.
+
+In the first drawn core the proportional shunt's gate diode xz carried the difference of two
+mirrors, 2.2 IB_DIV from xpz less twice the replica's current through xsb, about 20 uA with a
+sigma of 6 to 7 uA from the two mirrors, so at -2 sigma the pole at z fell to about 95 MHz
+against a crossover near 160 MHz and the margin to about 40 degrees. The diode now takes a
+current of its own, about 100 uA from the pb mirror, and the replica's signal current reaches
+z without its DC, so the pole at z rests on one mirror's current. The shunt and diode are
+rescaled so the proportional shunt stays at about 0.4 mA.
+
+The loop is a feedback amplifier with a locked row: phase margin at least 45 degrees at every
+corner, from a loop-gain .ac at the idle operating point (the vlow bench, by double injection at
+the sense line, which also prints loop gain and crossover, and the same with the running gate
+charge injected as DC). A row of the project's own reads the margin again from the overshoot of
+a small current step into VLOW with LO2 running. Both are also held over 20 mismatch draws at
+ss_hot and ff_hot, where the loop is slowest and fastest, at 45 degrees on every draw.
 
 Cells
 -----
@@ -213,9 +309,9 @@ schematics, lo and chain with lo_core from its drawing (the merged extracted net
    * - divider
      - 2.2 mA
      - 1.7 mA (lo bench)
-   * - LO buffers
-     - 5.5 mA
-     - 8.0 mA (lo bench; 7.0 mA on the schematic)
+   * - LO buffers, four converters at 0.3 mA and their tapers
+     - 8.0 mA
+     - 8.0 mA before the converters (lo bench; 7.0 mA on the schematic)
    * - lo_bias: VLOW loop, standing current, clock bias
      - 1.0 mA
      - 1.0 mA (lo bench)
@@ -259,7 +355,8 @@ Benches and rows
      - bias_startup, own row powerdown_current
    * - vlow
      - loop gain .ac at the idle point; a current step with LO2 running
-     - vlow_stability; own row on the step's margin
+     - vlow_stability; own row on the step's margin; both again over 20 draws at ss_hot and
+       ff_hot
    * - lo (lo_core.toml)
      - lo_core alone with lo_bias, the mixers' tanks and IF loads as load
      - lo_quadrature, on the extracted core
@@ -268,8 +365,17 @@ The bias bench's start-up window follows the two laws per corner: each final cur
 within 0.5 to 2 times its own typical value at that corner, so a dead reference fails.
 
 ``make crossings`` runs the shortest bench of each block once at ss 1.98 V -40 C, ss 1.62 V
--40 C with low passives, ss 125 C with low passives, ff 1.98 V -40 C with high passives, and tt
-with high and with low passives. Results go to doc/crossings.rst.
+-40 C with low passives, ss 125 C with low passives, ff 1.98 V -40 C with high passives, tt
+with high and with low passives, and the four process skew corners sf and fs at 1.62 V, -40 C
+with low passives and 125 C with high passives. The chain, lo and vlow benches run there too.
+Results go to doc/crossings.rst and doc/lo_crossings.rst. At every skew corner the chain must
+give at least 18 dB, settle, and keep its IF common mode within 0.25 to 0.8 V.
+
+``make mismatch`` runs the irr bench over 100 draws at ss_hot and ss_cold, 50 at tt and 20 at
+fs_cold and sf_cold, and records the worst draw, the draws refused as not settled and the
+sigmas of the gain and phase errors in doc/mismatch.rst. The worst draw must reject the image
+by at least 30 dB at each, with no refused draw, and the phase error's sigma must be 1 degree
+or less (0.7 degree aimed).
 
 CPU budget for a whole CI run, at about 34 s a chain run and 33 s an irr run on the schematic:
 chain 25 runs (14 CPU-minutes), irr 60 (33), lna, bias and vlow 5 each (2), lo_core with DRC,
