@@ -8,11 +8,11 @@
 * buffers'.
 xdiv VDD_DIV VSS LO2P LO2N NB VCK ip in qp qn divider
 
-* buffer chains
-xbip VDD VSS EN VLOW ip gip lobuf
-xbin VDD VSS EN VLOW in gin lobuf
-xbqp VDD VSS EN VLOW qp gqp lobuf
-xbqn VDD VSS EN VLOW qn gqn lobuf
+* buffer chains, each converter on one divider pair with its inputs in the line's own sense
+xbip VDD VSS EN NB VLOW ip in gip lobuf
+xbin VDD VSS EN NB VLOW in ip gin lobuf
+xbqp VDD VSS EN NB VLOW qp qn gqp lobuf
+xbqn VDD VSS EN NB VLOW qn qp gqn lobuf
 
 * quads: a switch conducts while its divider output is high
 xqi VDD FIP FIN IFIP IFIN gip gin quad
