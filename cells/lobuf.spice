@@ -29,4 +29,7 @@ xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=
 * sits in a deep n-well with its body at VLOW and is three times the PMOS.
 xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xn5 OUT o4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* PMOS pull-down beside xn5, gate from the stage before: its Vsg is VLOW itself, largest where
+* the PMOS switch is fast and xn5 slow (fs, 125 C), where xn5 alone left the gates near 1 V
+xpd OUT o3 VLOW VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 .ends lobuf
