@@ -170,6 +170,9 @@ converter, a switch conducts while its divider output is high, as before.
      - 6 and 2, 16 and 8, 48 (L 0.18) and 20
      - taper of about three into the driver's 130 fF; the first trips above mid-supply, since
        the converter output swings from its tail node (about 0.6 V) to VDD
+   * - driver xp5, xn5, xpd
+     - 32, 96 (deep n-well), 32
+     - pull-up to VDD, and two pull-downs to VLOW, the PMOS one for the fast-PMOS corners
    * - park xpark
      - 0.5/0.15
      - holds the converter output at VDD with EN low, so every inverter is static and every
@@ -216,11 +219,14 @@ switch is fast, so its replica puts VLOW at 0.88 V, while the driver NMOS is slo
 gates reach 0.62 V against a VLOW of 0.77 V and the switches carry 0.37 mA. The cause is the
 driver's pull-down at fs_hot, with the wiring's 51 fF a gate line on top of the switch gates,
 and the gates overshoot VDD by about 0.2 V at every corner through the switches' own
-capacitance. The fix belongs in the driver: a pull-down that is strong where the NMOS is weak
-(a PMOS beside it, gate driven from the stage before, whose Vsg is VLOW itself and is largest
-where the PMOS switch is fast), or a wider driver NMOS if the buffers' current allows. Each
-gate must reach within 10 % of its swing of VLOW and settle in the chain at fs and sf at both
-temperature ends.
+capacitance. A driver NMOS twice as wide (192 um) did not help in an exploratory run of the
+schematic core with the converters (gate low 0.92 V, 49 uA a switch). A PMOS pull-down beside
+the NMOS, 32/0.15 um with its gate on the stage before, did: its Vsg is VLOW itself, which is
+largest exactly where the PMOS switch is fast, and the gates then reached 0.76 V with 0.31 mA a
+switch, and no longer overshot VDD. Its gate leads the NMOS's by one stage, so both pull-downs
+briefly overlap the pull-up once a period and dump that charge into VLOW. Each gate must reach
+within 10 % of its swing of VLOW and the chain must settle at fs and sf at both temperature
+ends.
 
 The divider's swing is set by IB_DIV times the latch load, which the V/R law holds (0.33 to
 0.47 V over the corners and skew corners), and the latches divide at ss_cold with IB_DIV at
