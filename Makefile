@@ -3,7 +3,7 @@ CONFIG := signoff/purebandfront.toml
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 comma := ,
 space := $(subst ,, )
-CROSSINGS := ss_cold_1v98,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,tt_high_rc,tt_low_rc
+CROSSINGS := ss_cold_1v98,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,tt_high_rc,tt_low_rc,sf_cold,sf_hot,fs_cold,fs_hot
 
 # The post scripts that signoff runs call python3, so the project's venv goes first on PATH.
 VENV := build/venv
@@ -16,9 +16,9 @@ $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk matplotlib
 
-# whole chain at the typical corner, with its results table
+# whole chain at the typical corner, once, with its results table
 typ: $(PYTHON) extracted
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 tables: $(PYTHON)
 	$(PYTHON) -m purebandfront.tables tables build/tables
@@ -48,13 +48,17 @@ crossings: $(PYTHON) extracted
 	$(PYTHON) -m purebandfront.report lo-crossings build/lo_crossings benches/lo_crossings.toml \
 	  doc/lo_crossings.rst || exit 1; exit $$status
 
-# 20 draws at tt, 100 at ss_hot and ss_cold; the page records the worst and the sigmas
+# 100 draws at ss_hot and ss_cold, 50 at tt, 20 at the cold skew corners; the page records
+# the worst draw, the refused draws and the sigmas
 mismatch: $(PYTHON) extracted
-	signoff sim $(CONFIG) irr --corner tt --samples 20 --out build/mismatch/tt; \
+	signoff sim $(CONFIG) irr --corner tt --samples 50 --out build/mismatch/tt; \
 	status=$$?; \
 	signoff sim $(CONFIG) irr --corner ss_hot,ss_cold --samples 100 --out build/mismatch/slow \
 	  || status=1; \
-	$(PYTHON) -m purebandfront.mismatch build/mismatch/tt build/mismatch/slow doc/mismatch.rst || exit 1; \
+	signoff sim benches/crossings.toml irr --corner fs_cold,sf_cold --samples 20 \
+	  --out build/mismatch/skew || status=1; \
+	$(PYTHON) -m purebandfront.mismatch build/mismatch/tt build/mismatch/slow build/mismatch/skew \
+	  doc/mismatch.rst || exit 1; \
 	exit $$status
 
 # README results table from the last whole run
