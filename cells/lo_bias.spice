@@ -24,16 +24,23 @@ xcck VCK VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrep sa VSENSE VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.18 ad=3.625 as=3.625 pd=25.58 ps=25.58
 xsa sa sa VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* proportional path: 220 uA against twice xrep's 100 uA leaves 20 uA in xz
+* proportional path
+* xsb sinks twice xrep's current and xpz sources twice IB_DIV, so at DC they nearly cancel and
+* only xrep's signal reaches z. The diode's own quarter IB_DIV from xpd sets the pole at z, and
+* the 6 to 7 uA sigma of the xsb and xpz difference comes on top of it.
 xsb z sa VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xpz z pb VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=0.5 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xz z z VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshunt VLOW z VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xpz z pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* diode's own current
+xpd z pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 16 to 1 puts 0.4 mA in the shunt; xz is 2 um2 for matching
+xz z z VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xshunt VLOW z VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=16 ad=31.32 as=35.23 pd=220.6 ps=248.2
 
 * integral path: xrep against IB_DIV
 xsc w sa VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpw w pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xcw w VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 7.7 pF keeps the PI zero well below the proportional crossover at the cold corners
+xcw w VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 xshi VLOW w VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * EN low holds VLOW at VDD. Both shunts are off then, and a floating VLOW would leak down and
