@@ -245,10 +245,94 @@ standing current of 0.5 mA from VDD into VLOW keeps both shunts conducting.
 In the first drawn core the proportional shunt's gate diode xz carried the difference of two
 mirrors, 2.2 IB_DIV from xpz less twice the replica's current through xsb, about 20 uA with a
 sigma of 6 to 7 uA from the two mirrors, so at -2 sigma the pole at z fell to about 95 MHz
-against a crossover near 160 MHz and the margin to about 40 degrees. The diode now takes a
-current of its own, about 100 uA from the pb mirror, and the replica's signal current reaches
-z without its DC, so the pole at z rests on one mirror's current. The shunt and diode are
-rescaled so the proportional shunt stays at about 0.4 mA.
+against a crossover near 160 MHz and the margin to about 40 degrees.
+
+The diode now runs on a current of its own, a quarter of IB_DIV (25 uA from the pb mirror
+through xpd), and xpz sources twice IB_DIV against xsb, so at DC only the mismatch of that pair
+reaches z on top of the diode's own current. The planned 100 uA was not built. Against a 0.4 mA
+shunt it leaves a 4 to 1 mirror and cuts the proportional gain fivefold, and an exploratory run
+with 50 uA, an 8 to 1 mirror and the old integrator already fell to a 46 MHz crossover and 38
+degrees from the step at tt. With 25 uA the diode (13.5/0.15 um) mirrors 16 to 1 into the shunt
+(216/0.15 um), which keeps the shunt at 0.4 mA and the pb mirror's load at 2.25 IB_DIV where it
+was 2.2. The crossover is a quarter to a third lower than before (84 against 110 MHz at tt), so
+the pole at z stays clear of it even at half the diode's current. An exploratory run at ss_hot
+with a shunt of 192 um, a 50 by 50 um integrator capacitor and the diode cut to 12 uA gave 65
+degrees idle, 56 running and 55 from the step.
+
+The integrator's capacitor went from 40 by 40 to 62 by 62 um (7.7 pF) to move the PI zero down
+with the crossover. At 50 by 50 um the step margin was 47.6 degrees at sf_cold and 48.9 at
+ss_cold. Note that the integrator's tail after LO2 starts is slower by about the same factor,
+by our estimate twice the old time constant, and the chain and irr benches' settling checks
+have not been rerun with it.
+
+The vlow bench on the schematic (signoff sim with --schematic, the five corners from
+signoff/purebandfront.toml and the skew corners from benches/crossings.toml) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin idle (deg)
+     - Margin running (deg)
+     - Margin from the step (deg)
+     - Crossover idle (MHz)
+   * - tt
+     - 68.7
+     - 66.4
+     - 62.1
+     - 84.3
+   * - ss_hot
+     - 70.2
+     - 65.9
+     - 64.7
+     - 54.6
+   * - ff_cold
+     - 65.6
+     - 65.2
+     - 62.4
+     - 135.9
+   * - ss_cold
+     - 73.9
+     - 62.8
+     - 54.6
+     - 57.3
+   * - ff_hot
+     - 66.3
+     - 68.2
+     - 68.9
+     - 89.0
+   * - sf_cold
+     - 74.0
+     - 62.1
+     - 54.3
+     - 74.9
+   * - sf_hot
+     - 70.8
+     - 68.4
+     - 66.7
+     - 54.5
+   * - fs_cold
+     - 71.5
+     - 63.3
+     - 56.9
+     - 87.8
+   * - fs_hot
+     - 68.6
+     - 67.9
+     - 72.4
+     - 60.6
+
+VLOW stays at 0.793 V at tt and 0.744 V at ss_hot, within 1 mV of the old circuit. The gate
+charge in the first 20 ns after LO2 starts falls from 2.19 to 2.11 mA at tt and from 1.97 to
+1.85 mA at ss_hot. The slower loop, which lets VLOW rise further in that time, is the likely
+cause.
+
+Over 20 mismatch draws each (signoff sim with --samples 20 and --schematic) the idle margin
+is at least 63.7 degrees at ss_hot (mean 69.8, sigma 2.7) and 63.0 at ff_hot (mean 66.5, sigma
+2.3), and the margin from the step is at least 62.1 (mean 64.9, sigma 2.0) and 67.3 (mean 68.8,
+sigma 0.9). The crossover at ss_hot spreads with a sigma of 2.3 MHz, where the old circuit's
+spread 9.1 MHz. Three ff_hot draws gave only about 1.5 mA of gate charge in the first 20 ns
+against 1.86 mA at the corner, which the old circuit's draws did not (1.76 mA lowest).
 
 The loop is a feedback amplifier with a locked row: phase margin at least 45 degrees at every
 corner, from a loop-gain .ac at the idle operating point (the vlow bench, by double injection at

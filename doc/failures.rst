@@ -474,3 +474,22 @@ to 0.58 degree between the two measured IF periods. VLOW's integrator is the slo
 smaller standing current it still moved 50 mV after 30 ns, see "Supply current with the drawn
 core"), so the refused draws point at the VLOW loop settling from the idle point. The 20 locked
 ss_hot draws settle.
+
+VLOW margin rode on a difference of two mirrors
+-----------------------------------------------
+
+The proportional shunt's gate diode xz carried 2.2 IB_DIV from xpz less twice the replica's
+current through xsb, so its 20 uA was the small difference of two currents near 0.2 mA. The
+two mirrors' mismatch (a sigma of 6 to 7 uA) moved the diode current, and with it the pole at
+z, by a third for each sigma, and at -2 sigma the margin fell to about 40 degrees on the drawn
+core. On the schematic the old circuit's 20 draws kept at least 55 degrees idle and from the
+step at ss_hot and ff_hot, but the crossover spread from 51 to 93 MHz at ss_hot and the running
+margin fell to 48.9 degrees.
+
+The diode now takes a quarter of IB_DIV of its own from xpd, xpz sources twice IB_DIV against
+xsb, and the shunt mirrors the diode 16 to 1. The lower proportional gain puts the crossover a
+quarter to a third lower, which keeps the pole at z clear of it, and the integrator's capacitor
+grew from 40 by 40 to 62 by 62 um to follow. The vlow bench's 20 draws at ss_hot and ff_hot on
+the schematic (signoff sim with --samples 20) now keep at least 63.0 degrees idle and 62.1 from
+the step, and the crossover's sigma at ss_hot fell from 9.1 to 2.3 MHz. See "VLOW loop" in the
+architecture for the figures at every corner.
