@@ -26,12 +26,12 @@ xsa sa sa VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 p
 
 * proportional path
 * xsb sinks twice xrep's current and xpz sources twice IB_DIV, so at DC they nearly cancel and
-* only xrep's signal reaches z. The diode's own quarter IB_DIV from xpd sets the pole at z, and
+* only xrep's signal reaches z. The diode's own quarter IB_DIV from xpzd sets the pole at z, and
 * the 6 to 7 uA sigma of the xsb and xpz difference comes on top of it.
 xsb z sa VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xpz z pb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * diode's own current
-xpd z pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpzd z pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * 16 to 1 puts 0.4 mA in the shunt; xz is 2 um2 for matching
 xz z z VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
 xshunt VLOW z VSS VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=16 ad=31.32 as=35.23 pd=220.6 ps=248.2

@@ -248,7 +248,7 @@ sigma of 6 to 7 uA from the two mirrors, so at -2 sigma the pole at z fell to ab
 against a crossover near 160 MHz and the margin to about 40 degrees.
 
 The diode now runs on a current of its own, a quarter of IB_DIV (25 uA from the pb mirror
-through xpd), and xpz sources twice IB_DIV against xsb, so at DC only the mismatch of that pair
+through xpzd), and xpz sources twice IB_DIV against xsb, so at DC only the mismatch of that pair
 reaches z on top of the diode's own current. The planned 100 uA was not built. Against a 0.4 mA
 shunt it leaves a 4 to 1 mirror and cuts the proportional gain fivefold, and an exploratory run
 with 50 uA, an 8 to 1 mirror and the old integrator already fell to a 46 MHz crossover and 38

@@ -486,7 +486,7 @@ core. On the schematic the old circuit's 20 draws kept at least 55 degrees idle 
 step at ss_hot and ff_hot, but the crossover spread from 51 to 93 MHz at ss_hot and the running
 margin fell to 48.9 degrees.
 
-The diode now takes a quarter of IB_DIV of its own from xpd, xpz sources twice IB_DIV against
+The diode now takes a quarter of IB_DIV of its own from xpzd, xpz sources twice IB_DIV against
 xsb, and the shunt mirrors the diode 16 to 1. The lower proportional gain puts the crossover a
 quarter to a third lower, which keeps the pole at z clear of it, and the integrator's capacitor
 grew from 40 by 40 to 62 by 62 um to follow. The vlow bench's 20 draws at ss_hot and ff_hot on
