@@ -4,9 +4,10 @@ PureBandFront lo: LO core with its bias and the mixers as load, quadrature of th
 .include ../cells/mixer.spice
 .include stimulus.spice
 
-* one LO period, and the measured window after the divider and VLOW have settled
+* one LO period, and the measured window: 60 ns, as in chain and irr, lets the VLOW integrator
+* take up the drivers' gate charge after LO2 starts (about 40 ns)
 .param tlo={2*tlo2}
-.param tstart=25n
+.param tstart=60n
 .param periods=16
 .csparam tlo={tlo}
 .csparam vdd={vdd}

@@ -4,25 +4,30 @@
 * converter, DC-coupled to the latches; the timing is decided on the divider's differential edge
 xa dg INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xb o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xla dg dg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tail, three copies of the IB_DIV reference density: 300 uA at tt
-xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Low-Vt mirror: the inputs sit 0.23 V under VDD, so a standard PMOS diode (about 1.1 V of Vsg
+* at ss, 1.62 V, -40 C) left the pair in triode. 16/0.35 also halves the 8/0.15 mirror's offset.
+xla dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* tail, four copies of the IB_DIV reference density: 400 uA at tt
+xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * enable: NB falls to VSS with EN low, and o1 parks at VDD, so OUT parks at VDD
 xpark o1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * o1 swings from the tail node to VDD, so the first inverter trips above mid-supply
-xp2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xn3 o3 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* equal widths: the strong NMOS pulls the gate low earlier, against the mirror's slow release of o1
+xp3 o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn3 o3 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L 0.18, because EN low leaves xp4 off across the whole supply, and at L 0.15 it leaked
 * about 3 uA a chain at ff, 125 C
-xp4 o4 o3 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp4 o4 o3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * quad gate driver: the NMOS returns to VLOW, so the gate swings from VDD down to VLOW.
 * Its gate drive is only VDD - VLOW, the switch's own Vsg (0.78 V at ff, 1.62 V, 125 C), so it
