@@ -24,31 +24,32 @@ latch   xhn    nfet_01v8     12    0.15  1
 latch   xckp   nfet_01v8     16    0.15  2
 latch   xckn   nfet_01v8     16    0.15  2
 latch   xtail  nfet_01v8     80    0.25  8
-lobuf   xcin   cap_mim_m3_1  12    12
-lobuf   xrfb   res_high_po   0.35  19.1
-lobuf   xp1    pfet_01v8     24    0.15  1
-lobuf   xn1    nfet_01v8     12    0.15  1
-lobuf   xen    nfet_01v8     12    0.15  1
+lobuf   xa     nfet_01v8     10    0.15  1
+lobuf   xb     nfet_01v8     10    0.15  1
+lobuf   xla    pfet_01v8     8     0.15  1
+lobuf   xlb    pfet_01v8     8     0.15  1
+lobuf   xtail  nfet_01v8     24    0.25  1
 lobuf   xpark  pfet_01v8     0.5   0.15  1
-lobuf   xp2    pfet_01v8     16    0.15  1
-lobuf   xn2    nfet_01v8     8     0.15  1
-lobuf   xfoot2 nfet_01v8     8     0.15  1
+lobuf   xp2    pfet_01v8     6     0.15  1
+lobuf   xn2    nfet_01v8     2     0.15  1
 lobuf   xp3    pfet_01v8     16    0.15  1
 lobuf   xn3    nfet_01v8     8     0.15  1
 lobuf   xp4    pfet_01v8     48    0.18  1
 lobuf   xn4    nfet_01v8     20    0.15  1
 lobuf   xp5    pfet_01v8     32    0.15  4
 lobuf   xn5    nfet_01v8     96    0.15  8
+lobuf   xpd    pfet_01v8     32    0.15  4
 quad    xpp    pfet_01v8     100   0.18  10
 quad    xpn    pfet_01v8     100   0.18  10
 quad    xnp    pfet_01v8     100   0.18  10
 quad    xnn    pfet_01v8     100   0.18  10
 """
-SIZE = {}
+SIZE, MODEL = {}, {}
 for line in SIZES.strip().splitlines():
     cell, name, model, *figures = line.split()
     w, l, *nf = (float(f) for f in figures)
     SIZE[cell, name] = (w, l, int(nf[0]) if nf else 1)
+    MODEL[cell, name] = model
 
 # GDS layers of the kit
 NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
@@ -327,85 +328,88 @@ def vline(layer, x, y0, y1, width=None):
 # LO buffer column
 
 P_FINGER, N_FINGER = 4.0, 2.0
-BUFFER_ROWS = [("xp1", "xn1"), ("xpark", "xen"), ("xp2", "xn2"), (None, "xfoot2"),
-               ("xp3", "xn3"), ("xp4", "xn4"), ("xp5", None)]
+# Devices side by side in each row, the PMOS from the column's ring towards the gap and the
+# NMOS from the gap outwards. The converter takes the first row and its tail the second.
+BUFFER_ROWS = [(["xlb", "xla"], ["xa", "xb"]), (["xpark"], ["xtail"]), (["xp2"], ["xn2"]),
+               (["xp3"], ["xn3"]), (["xp4"], ["xn4"]), (["xp5"], []), (["xpd"], [])]
 RING = 0.41
+# divider line and channel track of each column, in the order of the columns
+LO_TRACKS = [("ip", "a"), ("in", "b"), ("qn", "a"), ("qp", "b")]
+DEVICE_GAP = 0.7
+# xpark sits this far below the tail, so the EN and NB strips pass each other
+PARK_DROP = 1.0
+
+
+def buffer_finger(name):
+    return P_FINGER if MODEL["lobuf", name].startswith("pfet") else N_FINGER
 
 
 def buffer_size(name):
-    return mos_size(*SIZE["lobuf", name], P_FINGER if name.startswith("xp") else N_FINGER)
+    return mos_size(*SIZE["lobuf", name], buffer_finger(name))
+
+
+def side_length(names):
+    return snap(sum(buffer_size(name)[0] for name in names) + DEVICE_GAP * (len(names) - 1))
 
 
 def buffer_plan():
     """Column widths and gap lanes, shared by the four columns and the driver well."""
-    p_width = max(buffer_size(name)[0] for name, _ in BUFFER_ROWS if name)
-    n_width = max(buffer_size(name)[0] for _, name in BUFFER_ROWS if name)
+    p_width = max(side_length(p_names) for p_names, _ in BUFFER_ROWS)
+    n_width = max(side_length(n_names) for _, n_names in BUFFER_ROWS)
     plan = {"p_left": RING + 0.35}
     plan["p_right"] = snap(plan["p_left"] + p_width + 0.35)
     gap = plan["p_right"] + RING
-    plan["out"], plan["stage"], plan["in"] = (snap(gap + 0.75 + 0.8 * index) for index in range(3))
-    # an even count of feedback resistor segments brings both of its ends to the bottom
-    res_w, res_l, _ = SIZE["lobuf", "xrfb"]
-    plan["segments"] = 2 * max(1, math.ceil(res_l / 20.0))
-    plan["fb"] = snap(plan["in"] + (plan["segments"] - 1) * (res_w + 1.0))
-    plan["n_left"] = snap(plan["fb"] + 0.75 + RING + 0.35)
+    plan["out"], plan["stage"] = (snap(gap + 0.75 + 0.8 * index) for index in range(2))
+    plan["n_left"] = snap(plan["stage"] + 0.75 + RING + 0.35)
     plan["n_right"] = snap(plan["n_left"] + n_width + 0.35)
     # a width on a 0.01 um grid keeps the mirrored columns on the 5 nm grid
     plan["width"] = snap(math.ceil((plan["n_right"] + RING) / 0.01 - 1e-6) * 0.01)
     return plan
 
 
-def buffer_column(plan):
+def buffer_column(plan, lo_rows):
     """One lobuf chain down to its driver PMOS, in the column's own frame (top edge at y = 0).
 
-    The driver NMOS sits apart, in the deep n-well below the four columns.
+    lo_rows gives the channel track (y) of the lines on the pair's gates xa and xb; both
+    gate stubs run up to the higher track. The driver NMOS sits apart, in the deep n-well
+    below the four columns.
     """
     pins = {}
-
-    # input cap and feedback resistor
-    cap_w, cap_l, _ = SIZE["lobuf", "xcin"]
-    res_w, res_l, _ = SIZE["lobuf", "xrfb"]
-    segments = plan["segments"]
-    _, res_dy = res_span(res_w, res_l, segments)
-    cap_x = snap((plan["width"] - cap_w) / 2)
-    cap_top, cap_bottom = mim(cap_x, -cap_l, cap_w, cap_l)
-    pins["in"] = cap_top
-    plate_y = snap(-cap_l - 1.3)
-    tab_x = snap(plan["in"] + 0.1)
-    C.rect(M3, tab_x - 0.45, plate_y - 0.25, tab_x + 0.45, -cap_l)
-    via(tab_x, plate_y, M2, M3)
-    res_y = snap(plate_y - 0.8 - res_dy + 2.1)
-    r_in, r_out = res_high_po(snap(plan["in"] - res_w / 2), res_y, res_w, res_l, segments)
-    via(plan["in"], r_in.cy, M1, M2)
-    head = snap(-res_y + 2.1 + 0.9)
-
-    # device rows
-    ring_top = snap(-head - 0.5)
+    ring_top = -RING
     y = snap(ring_top - 0.35 - 0.61)
     rows = []
-    for p_name, n_name in BUFFER_ROWS:
-        wfs = [buffer_size(name)[1] for name in (p_name, n_name) if name]
-        dd = snap(min(wfs) / 2)
-        row = {"gate": snap(y + 0.465), "drain": snap(y - dd)}
-        for kind, name, left in (("p", p_name, plan["p_left"]), ("n", n_name, plan["n_left"])):
-            if name:
-                wf = buffer_size(name)[1]
-                row[kind] = mos(kind, left, y - wf, *SIZE["lobuf", name],
-                                P_FINGER if kind == "p" else N_FINGER, drain_at=wf - dd)
-                row[name] = row[kind]
+    dev = {}
+    for p_names, n_names in BUFFER_ROWS:
+        wfs = [buffer_size(name)[1] for name in p_names + n_names]
+        low = min(buffer_size(name)[1] for name in p_names + n_names if name != "xpark")
+        # the converter's two drain nets cross the gap at two heights
+        drains = (snap(min(0.45, low / 4)), snap(low - min(0.45, low / 4))) if len(n_names) > 1 else (snap(low / 2),)
+        row = {"gate": snap(y + 0.465), "drain": snap(y - drains[0]), "drains": [snap(y - dd) for dd in drains]}
+        for kind, names, start in (("p", p_names, plan["p_left"]), ("n", n_names, plan["n_left"])):
+            x = start
+            for index, name in enumerate(names):
+                length, wf = buffer_size(name)
+                top = snap(y - PARK_DROP) if name == "xpark" else y
+                # in the converter the diode side (xla, xa) takes the upper drain height
+                dd = drains[0] if name in ("xla", "xa") or len(drains) == 1 else drains[1]
+                drain_at = wf / 2 if name == "xpark" else wf - dd
+                dev[name] = mos(kind, x, top - wf, *SIZE["lobuf", name], buffer_finger(name), drain_at)
+                x = snap(x + length + DEVICE_GAP)
+            if names:
+                row[kind] = dev[names[-1] if kind == "p" else names[0]]
         rows.append(row)
         y = snap(y - max(wfs) - 0.6 - 0.6 - 0.61)
-    ring_bottom = snap(y + 0.61 + 0.6 - 0.35)
+    # xpd's VLOW via stands above the VSS strap on the ring, which wants 0.2 um more
+    ring_bottom = snap(y + 0.61 + 0.6 - 0.35 - 0.2)
     p_ring = ring(plan["p_left"] - 0.35, ring_bottom, plan["p_right"], ring_top, "n")
     n_ring = ring(plan["n_left"] - 0.35, ring_bottom, plan["n_right"], ring_top, "p")
-    dev = {name: row[name] for row in rows for name in row if name.startswith("x")}
     pins["vdd"], pins["vss"] = p_ring, n_ring
 
-    # sources to the rings
-    for name in ("xp1", "xpark", "xp2", "xp3", "xp4", "xp5"):
+    # sources to the rings; xpd returns to VLOW and the pair to its tail
+    for name in ("xla", "xlb", "xpark", "xp2", "xp3", "xp4", "xp5"):
         s = dev[name]["s"]
         C.rect(M1, p_ring["left"].x0, s.y0, s.x1, s.y1)
-    for name in ("xen", "xfoot2", "xn3", "xn4"):
+    for name in ("xtail", "xn2", "xn3", "xn4"):
         s = dev[name]["s"]
         C.rect(M1, s.x0, s.y0, n_ring["right"].x1, s.y1)
 
@@ -424,41 +428,69 @@ def buffer_column(plan):
         x1 = row["n"]["d"].x0 + 0.16 if "n" in row else x_end
         hline(M2, x0, x1, row["drain"])
 
-    for index in (0, 2, 4, 5):
+    for index in (2, 3, 4):
         gate_line(rows[index])
         drain_line(rows[index])
-    gate_line(rows[6], plan["stage"])
+    gate_line(rows[5], plan["stage"])
+    drain_line(rows[5], plan["out"])
     drain_line(rows[6], plan["out"])
 
-    # stage to stage in the gap
-    wire(M2, [(tab_x, plate_y), (plan["in"], plate_y), (plan["in"], rows[0]["gate"])])
-    vline(M1, plan["fb"], r_out.cy, rows[0]["drain"])
-    via(plan["fb"], rows[0]["drain"], M1, M2)
-    for source, target in ((0, 2), (2, 4), (4, 5), (5, 6)):
-        vline(M2, plan["stage"], rows[source]["drain"], rows[target]["gate"])
+    # converter: mirror diode, loads' gates, the two drain nets and the tail
+    xla, xlb, xa, xb = (dev[name] for name in ("xla", "xlb", "xa", "xb"))
+    diode = xla["drains"][0]
+    C.rect(M1, diode - 0.13, xla["box"].y1 - 0.1, diode + 0.13, xla["g"].y1)
+    C.rect(M1, xlb["g"].x0, xla["g"].y0, xla["g"].x1, xla["g"].y1)
+    upper, lower = rows[0]["drains"]
+    hline(M2, xla["d"].x1 - 0.16, xa["d"].x0 + 0.16, upper)
+    hline(M2, xlb["d"].x1 - 0.16, xb["d"].x0 + 0.16, lower)
+    C.rect(M1, xa["s"].x0, xa["s"].y0, xb["s"].x1, xa["s"].y1)
+    tail = dev["xtail"]
+    for pair in (xa, xb):
+        x = pair["sources"][len(pair["sources"]) // 2]
+        via(x, pair["s"].cy, M1, M2)
+        vline(M2, x, pair["s"].cy, tail["d"].cy)
 
-    # enable, foot and the second stage's foot tied on
-    en_y = rows[1]["gate"]
-    for name, x in (("xpark", dev["xpark"]["g"].x0 - 0.15), ("xen", dev["xen"]["g"].x0 + 0.15)):
+    # pair gates up to the LO channel
+    top_track = max(lo_rows.values())
+    pins["drops"] = {}
+    for name in ("xa", "xb"):
         g = dev[name]["g"]
-        C.rect(M1, min(x - 0.16, g.x0), g.y0, max(x + 0.16, g.x1), g.y1)
-        via(x, en_y, M1, M3)
-    pins["en"] = C.rect(M3, 0, en_y - 0.2, plan["width"], en_y + 0.2)
-    park = dev["xpark"]["drains"][0]
-    vline(M2, park, rows[1]["drain"], rows[0]["drain"])
-    for upper, lower in (("xn1", "xen"), ("xn2", "xfoot2")):
-        drain = dev[lower]["d"]
-        x = next(sx for sx in dev[upper]["sources"][::-1] if drain.x0 + 0.16 <= sx <= drain.x1 - 0.16)
-        via(x, dev[upper]["s"].cy, M1, M2)
-        vline(M2, x, dev[upper]["s"].cy, drain.cy)
-    tie_x = dev["xfoot2"]["g"].x0 + 0.15
-    via(tie_x, rows[3]["gate"], M1, M3)
-    hline(M3, p_ring["right"].cx, tie_x, rows[3]["gate"])
-    via(p_ring["right"].cx, rows[3]["gate"], M1, M3)
+        x = dev[name]["gates"][len(dev[name]["gates"]) // 2]
+        pins["drops"][name] = x
+        via(x, g.cy, M1, M2)
+        vline(M2, x, g.cy, top_track)
+        via(x, lo_rows[name], M2, M3)
 
-    pins["drive"] = (rows[6]["drain"], rows[6]["gate"])
+    # enable and tail bias strips across the columns
+    park = dev["xpark"]
+    en_y = park["g"].cy
+    x = snap(park["g"].x1 + 0.15)
+    C.rect(M1, park["g"].x0, park["g"].y0, x + 0.16, park["g"].y1)
+    via(x, en_y, M1, M3)
+    pins["en"] = C.rect(M3, 0, en_y - 0.2, plan["width"], en_y + 0.2)
+    nb_y = tail["g"].cy
+    via(tail["gates"][-1], nb_y, M1, M3)
+    pins["nb"] = C.rect(M3, 0, nb_y - 0.2, plan["width"], nb_y + 0.2)
+
+    # stage to stage in the gap
+    hline(M2, park["d"].x1 - 0.16, plan["stage"], park["d"].cy)
+    vline(M2, plan["stage"], lower, rows[2]["gate"])
+    for source, target in ((2, 3), (3, 4), (4, 5)):
+        vline(M2, plan["stage"], rows[source]["drain"], rows[target]["gate"])
+    vline(M2, plan["out"], rows[5]["drain"], rows[6]["drain"])
+
+    # xpd: gate from the third stage over met3, source down to VLOW over met4
+    xp4, xpd = dev["xp4"], dev["xpd"]
+    x = snap(max(xp4["g"].x0, xpd["g"].x0) + 0.2)
+    via(x, xp4["g"].cy, M1, M3)
+    vline(M3, x, xp4["g"].cy, xpd["g"].cy)
+    via(x, xpd["g"].cy, M1, M3)
+    pins["vlow"] = xpd["s"]
+
+    pins["drive"] = (rows[6]["drain"], rows[5]["gate"])
     pins["vss_top"] = n_ring["top"]
     pins["bottom"] = ring_bottom - RING
+    pins["centre"] = snap(plan["width"] / 2)
     return pins
 
 
@@ -690,7 +722,7 @@ def divider(columns):
     mark = len(C.shapes)
     low = latch(dict(tracks), "xckp")["vss"]["bottom"].y0
     del C.shapes[mark:]
-    base = snap(columns[0]["in"].y1 + 4.0 - low)
+    base = snap(columns[0]["channel"]["s0"] + 2.0 - low)
 
     latches = []
     for dx, mirror, ck_upper in ((-inner, True, "xckp"), (inner, False, "xckn")):
@@ -710,7 +742,7 @@ def divider(columns):
     # couple as little across the gap as the pair that does not
     jog = {"i_q": 2.0, "i_d": -2.0, "i_db": 3.8, "i_qb": -3.8}
     outer_i, outer_q = latches[0]["outer"], latches[1]["outer"]
-    lo_x = [column["in"].cx for column in columns]
+    lo_x = [column["centre"] for column in columns]
     for net in ("q", "qb", "d", "db"):
         hline(M3, min(outer_i, lo_x[0]) + 0.2, jog["i_" + net], y[net])
     starts = {"d": jog["i_q"], "qb": jog["i_d"], "q": jog["i_db"], "db": 5.6}
@@ -753,28 +785,40 @@ def divider(columns):
         hline(M3, *span, y[net])
     C.label("NB", M3, span[0] + 1.0, y["nb"])
 
-    # LO lines down to the buffer inputs, all starting on the top track, between shields
-    # grounded on a strap just above the input caps
+    # LO lines down to the channel over the columns, all starting on the top track, each
+    # between two shields down to the channel's top shield
+    channel = columns[0]["channel"]
     ties = (min(lo_x[0] - 1.2, outer_i - 0.6), max(lo_x[3] + 1.2, outer_q + 0.6))
-    strap_y = snap(columns[0]["in"].y1 + 2.0)
-    C.rect(M3, ties[0] - 0.3, strap_y - 0.3, ties[1] + 0.3, strap_y + 0.3)
-
-    # shields above and below the channel tracks, so every track has two neighbours; they
-    # are tied down outside the latches and outside the LO lines
     shields = tuple(snap(y["q"] + TRACK - 2 * index * TRACK) for index in range(5))
     shields += (y["ck_shield_top"], y["ck_shield_bottom"])
-    for shield_y in shields:
+    channel_shields = (channel["s0"], channel["s1"], channel["s2"])
+    for shield_y in shields + channel_shields:
         hline(M3, *ties, shield_y)
     for x in ties:
-        vline(M2, x, shields[0], strap_y)
-        for level in shields + (strap_y,):
+        vline(M2, x, shields[0], channel["s2"])
+        for level in shields + channel_shields:
             via(x, level, M2, M3)
     for x, net, column in zip(lo_x, ("q", "qb", "qb", "q"), columns):
         via(x, y[net], M3, M4)
-        vline(M4, x, y["q"], column["in"].y1 - 0.5)
+        vline(M4, x, y["q"], channel["b"])
         for shield in (x - SHIELD, x + SHIELD):
-            vline(M4, shield, y["q"], column["in"].y1 + 0.8)
-            via(shield, strap_y, M3, M4)
+            vline(M4, shield, y["q"], channel["s0"])
+            via(shield, channel["s0"], M3, M4)
+
+    # Each divider line lands on its channel track and runs along it to its two converters
+    # (see lo_channel); every line also reaches past its track to the lower one, so the four
+    # have one length.
+    for x, (net, track) in zip(lo_x, LO_TRACKS):
+        via(x, channel[track], M3, M4)
+        drops = [column["drops"][gate] for column in columns for gate, line in column["lines"].items()
+                 if line == net]
+        hline(M3, min(drops + [x]), max(drops + [x]), channel[track])
+        C.label(net, M4, x, channel["s0"] + 1.0)
+
+    # tail bias down the centre line to the strip across the columns
+    vline(M2, 0, y["nb"], columns[0]["nb"].cy)
+    via(0, y["nb"], M2, M3)
+    via(0, columns[0]["nb"].cy, M2, M3)
 
     # latch supplies
     terminals = latches[0]["vdd"] + latches[1]["vdd"]
@@ -784,7 +828,7 @@ def divider(columns):
     for pins, column in ((latches[0], columns[0]), (latches[1], columns[3])):
         x = column["vss_top"].x1 - 0.2 if column is columns[0] else column["vss_top"].x0 + 0.2
         wire(M1, [(x, pins["vss"]["bottom"].cy), (x, column["vss_top"].cy)], 0.33)
-        via(x, strap_y, M1, M3)
+        via(x, channel["s0"], M1, M3)
 
     # clock coupling caps and clock bias
     cap_w, cap_l, _ = SIZE["divider", "xccp"]
@@ -813,14 +857,20 @@ def main(path):
     left = snap(-(4 * width - 3 * RING) / 2)
     frames = [(left, False), (left + 2 * width - RING, True),
               (left + 2 * width - 2 * RING, False), (left + 4 * width - 3 * RING, True)]
-    names = ["ip", "in", "qn", "qp"]
     gates = ["gip", "gin", "gqn", "gqp"]
 
     # buffer columns and their drivers
+    channel = {name: snap(1.3 + index * TRACK) for index, name in enumerate(("s2", "b", "s1", "a", "s0"))}
     columns = []
-    for dx, mirror in frames:
+    for (dx, mirror), (net, track) in zip(frames, LO_TRACKS):
+        # xb takes the column's own line and xa the other of the pair; mirrored columns swap
+        # the tracks, so each line's two stubs are mirror images about the pair's centre
+        other = {"ip": "in", "in": "ip", "qn": "qp", "qp": "qn"}[net]
+        lower = "b" if track == "a" else "a"
+        lines = {"xb": net, "xa": other}
+        rows = {"xb": channel[track], "xa": channel[lower]}
         with C.frame(dx, 0, mirror_x=mirror):
-            pins = buffer_column(plan)
+            pins = buffer_column(plan, rows)
             drive_top = snap(pins["bottom"] - 0.18 - 4.6 - 2.2)
             drv = driver(plan, drive_top)
             drain_y, gate_y = pins["drive"]
@@ -828,11 +878,18 @@ def main(path):
             via(plan["stage"], drv["g"].cy, M1, M2)
             vline(M2, plan["out"], drain_y, drv["d"].cy)
             via(plan["out"], drv["d"].cy, M2, M4)
+            ring_top, source = drv["ring"]["top"], pins["vlow"]
+            vlow_x = snap(max(source.x0, ring_top.x0) / 2 + min(source.x1, ring_top.x1) / 2)
+            via(vlow_x, source.cy, M1, M4)
+            vline(M4, vlow_x, source.cy, ring_top.cy)
+            via(vlow_x, ring_top.cy, M1, M4)
             vdd_x = pins["vdd"]["left"].cx
-            column = {"in": C.glob(pins["in"]), "en": C.glob(pins["en"]), "vss_top": C.glob(pins["vss_top"]),
+            column = {"en": C.glob(pins["en"]), "nb": C.glob(pins["nb"]), "vss_top": C.glob(pins["vss_top"]),
                       "vdd": C.glob(pins["vdd"]["bottom"]), "vss": C.glob(pins["vss"]["bottom"]),
                       "vdd_x": C.pt(vdd_x, 0)[0], "out": C.pt(plan["out"], drv["d"].cy),
-                      "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top}
+                      "vlow": C.glob(drv["ring"]["bottom"]), "top": drive_top, "channel": channel,
+                      "centre": C.pt(pins["centre"], 0)[0], "lines": lines,
+                      "drops": {gate: C.pt(x, 0)[0] for gate, x in pins["drops"].items()}}
             columns.append(column)
 
     # deep n-well under the four drivers, at least as wide as the quads below it; a quad
@@ -894,8 +951,6 @@ def main(path):
             C.label(f"F{side}{net[1].upper()}", M3, quad_pins[net].cx, quad_pins[net].cy)
         for net in ("ifp", "ifn"):
             C.label(f"IF{side}{net[2].upper()}", M3, quad_pins[net].cx, quad_pins[net].cy)
-    for column, name in zip(columns, names):
-        C.label(name, M4, column["in"].cx, column["in"].cy)
     C.write(path, "lo_core")
 
 
