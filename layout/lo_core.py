@@ -330,7 +330,7 @@ def vline(layer, x, y0, y1, width=None):
 P_FINGER, N_FINGER = 4.0, 2.0
 # Devices side by side in each row, the PMOS from the column's ring towards the gap and the
 # NMOS from the gap outwards. The converter takes the first row and its tail the second.
-BUFFER_ROWS = [(["xlb", "xla"], ["xa", "xb"]), (["xpark"], ["xtail"]), (["xp2"], ["xn2"]),
+BUFFER_ROWS = [(["xla", "xlb"], ["xb", "xa"]), (["xpark"], ["xtail"]), (["xp2"], ["xn2"]),
                (["xp3"], ["xn3"]), (["xp4"], ["xn4"]), (["xp5"], []), (["xpd"], [])]
 RING = 0.41
 # divider line and channel track of each column, in the order of the columns
@@ -439,11 +439,11 @@ def buffer_column(plan, lo_rows):
     xla, xlb, xa, xb = (dev[name] for name in ("xla", "xlb", "xa", "xb"))
     diode = xla["drains"][0]
     C.rect(M1, diode - 0.13, xla["box"].y1 - 0.1, diode + 0.13, xla["g"].y1)
-    C.rect(M1, xlb["g"].x0, xla["g"].y0, xla["g"].x1, xla["g"].y1)
+    C.rect(M1, min(xla["g"].x0, xlb["g"].x0), xla["g"].y0, max(xla["g"].x1, xlb["g"].x1), xla["g"].y1)
     upper, lower = rows[0]["drains"]
     hline(M2, xla["d"].x1 - 0.16, xa["d"].x0 + 0.16, upper)
     hline(M2, xlb["d"].x1 - 0.16, xb["d"].x0 + 0.16, lower)
-    C.rect(M1, xa["s"].x0, xa["s"].y0, xb["s"].x1, xa["s"].y1)
+    C.rect(M1, min(xa["s"].x0, xb["s"].x0), xa["s"].y0, max(xa["s"].x1, xb["s"].x1), xa["s"].y1)
     tail = dev["xtail"]
     for pair in (xa, xb):
         x = pair["sources"][len(pair["sources"]) // 2]
@@ -607,6 +607,8 @@ LATCH_FINGER = 2.5
 TAIL_FINGER = 10.0
 TRACK = 0.9
 SHIELD = 0.9
+# the divider lines are long, so their shields stand further off
+DIVIDER_SHIELD = 1.6
 
 
 def latch_size(name):
@@ -788,7 +790,7 @@ def divider(columns):
     # LO lines down to the channel over the columns, all starting on the top track, each
     # between two shields down to the channel's top shield
     channel = columns[0]["channel"]
-    ties = (min(lo_x[0] - 1.2, outer_i - 0.6), max(lo_x[3] + 1.2, outer_q + 0.6))
+    ties = (min(lo_x[0] - DIVIDER_SHIELD - 0.3, outer_i - 0.6), max(lo_x[3] + DIVIDER_SHIELD + 0.3, outer_q + 0.6))
     shields = tuple(snap(y["q"] + TRACK - 2 * index * TRACK) for index in range(5))
     shields += (y["ck_shield_top"], y["ck_shield_bottom"])
     channel_shields = (channel["s0"], channel["s1"], channel["s2"])
@@ -801,7 +803,7 @@ def divider(columns):
     for x, net, column in zip(lo_x, ("q", "qb", "qb", "q"), columns):
         via(x, y[net], M3, M4)
         vline(M4, x, y["q"], channel["b"])
-        for shield in (x - SHIELD, x + SHIELD):
+        for shield in (x - DIVIDER_SHIELD, x + DIVIDER_SHIELD):
             vline(M4, shield, y["q"], channel["s0"])
             via(shield, channel["s0"], M3, M4)
 
