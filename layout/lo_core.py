@@ -340,7 +340,13 @@ DEVICE_GAP = 0.7
 PARK_DROP = 1.0
 
 
+# The converter tail takes 4 um fingers, so it is no longer than the pair above it.
+TAIL_BUFFER_FINGER = 4.0
+
+
 def buffer_finger(name):
+    if name == "xtail":
+        return TAIL_BUFFER_FINGER
     return P_FINGER if MODEL["lobuf", name].startswith("pfet") else N_FINGER
 
 
@@ -445,10 +451,12 @@ def buffer_column(plan, lo_rows):
     hline(M2, xlb["d"].x1 - 0.16, xb["d"].x0 + 0.16, lower)
     C.rect(M1, min(xa["s"].x0, xb["s"].x0), xa["s"].y0, max(xa["s"].x1, xb["s"].x1), xa["s"].y1)
     tail = dev["xtail"]
-    for pair in (xa, xb):
-        x = pair["sources"][len(pair["sources"]) // 2]
-        via(x, pair["s"].cy, M1, M2)
-        vline(M2, x, pair["s"].cy, tail["d"].cy)
+    nb_x = tail["gates"][-1]
+    reach = [x for x in sorted(xa["sources"] + xb["sources"])
+             if tail["d"].x0 + 0.2 <= x <= tail["d"].x1 - 0.2 and abs(x - nb_x) > 0.8]
+    for x in sorted({reach[0], reach[-1]}):
+        via(x, xa["s"].cy, M1, M2)
+        vline(M2, x, xa["s"].cy, tail["d"].cy)
 
     # pair gates up to the LO channel
     top_track = max(lo_rows.values())
@@ -469,7 +477,7 @@ def buffer_column(plan, lo_rows):
     via(x, en_y, M1, M3)
     pins["en"] = C.rect(M3, 0, en_y - 0.2, plan["width"], en_y + 0.2)
     nb_y = tail["g"].cy
-    via(tail["gates"][-1], nb_y, M1, M3)
+    via(nb_x, nb_y, M1, M3)
     pins["nb"] = C.rect(M3, 0, nb_y - 0.2, plan["width"], nb_y + 0.2)
 
     # stage to stage in the gap
