@@ -327,7 +327,9 @@ def vline(layer, x, y0, y1, width=None):
 
 # LO buffer column
 
-P_FINGER, N_FINGER = 4.0, 2.0
+# The kit shifts a narrow finger's threshold further at the slow corners, and with 2 um NMOS
+# fingers the drawn chain left the quad gates above VLOW at ss, 125 C.
+P_FINGER, N_FINGER = 4.0, 4.0
 # Devices side by side in each row, the PMOS from the column's ring towards the gap and the
 # NMOS from the gap outwards. The converter takes the first row and its tail the second.
 BUFFER_ROWS = [(["xla", "xlb"], ["xb", "xa"]), (["xpark"], ["xtail"]), (["xp2"], ["xn2"]),
@@ -340,13 +342,7 @@ DEVICE_GAP = 0.7
 PARK_DROP = 1.0
 
 
-# The converter tail takes 4 um fingers, so it is no longer than the pair above it.
-TAIL_BUFFER_FINGER = 4.0
-
-
 def buffer_finger(name):
-    if name == "xtail":
-        return TAIL_BUFFER_FINGER
     return P_FINGER if MODEL["lobuf", name].startswith("pfet") else N_FINGER
 
 
@@ -798,7 +794,9 @@ def divider(columns):
     # LO lines down to the channel over the columns, all starting on the top track, each
     # between two shields down to the channel's top shield
     channel = columns[0]["channel"]
-    ties = (min(lo_x[0] - DIVIDER_SHIELD - 0.3, outer_i - 0.6), max(lo_x[3] + DIVIDER_SHIELD + 0.3, outer_q + 0.6))
+    # the inner shields keep clear of the met4 crossing on the centre line
+    offset = min(DIVIDER_SHIELD, snap(lo_x[2] - starts["db"] - 0.7))
+    ties = (min(lo_x[0] - offset - 0.3, outer_i - 0.6), max(lo_x[3] + offset + 0.3, outer_q + 0.6))
     shields = tuple(snap(y["q"] + TRACK - 2 * index * TRACK) for index in range(5))
     shields += (y["ck_shield_top"], y["ck_shield_bottom"])
     channel_shields = (channel["s0"], channel["s1"], channel["s2"])
@@ -811,7 +809,7 @@ def divider(columns):
     for x, net, column in zip(lo_x, ("q", "qb", "qb", "q"), columns):
         via(x, y[net], M3, M4)
         vline(M4, x, y["q"], channel["b"])
-        for shield in (x - DIVIDER_SHIELD, x + DIVIDER_SHIELD):
+        for shield in (x - offset, x + offset):
             vline(M4, shield, y["q"], channel["s0"])
             via(shield, channel["s0"], M3, M4)
 
