@@ -474,3 +474,35 @@ to 0.58 degree between the two measured IF periods. VLOW's integrator is the slo
 smaller standing current it still moved 50 mV after 30 ns, see "Supply current with the drawn
 core"), so the refused draws point at the VLOW loop settling from the idle point. The 20 locked
 ss_hot draws settle.
+
+xpd's VLOW via against the VSS strap
+------------------------------------
+
+The first drawing of the converter buffers took xpd's source down to its driver's VLOW ring
+over met4, with a short met4 jog beside the via stack on the source bar. The jog left a notch
+next to the via's pad (m4.2 in both decks), and the stack's met3 pad stood 0.22 um from the
+VSS strap on the column's bottom ring (m3.2). The stack now sits where the source bar and the
+driver ring overlap, so the met4 runs straight down, and each column leaves 0.2 um more below
+its last row.
+
+Drawn converter chain too weak at the slow corners
+--------------------------------------------------
+
+With the buffer NMOS in 2 um fingers (the converter tail too), the lo bench on Magic's netlist
+at ss_cold left the quad gates at 0.72 V against a VLOW of 0.47 V, so the gate-edge measures
+found nothing and lo_quadrature had no value. The buffers drew 5.86 mA against 6.83 mA on the
+schematic. The schematic with the drawn finger widths, or with the extracted wiring as lumped
+capacitors to VSS, reached the gate low level at ss_cold and at ss_hot, but at ss_hot the two
+together left the gates at 1.17 V against a VLOW of 0.77 V, as did the drawing once its tail
+had 4 um fingers (1.10 V). Narrow fingers take a larger corner threshold shift in the kit, and
+the first stages then swing short of the supply (o2 reached 1.21 V at ss_cold). Every buffer
+NMOS now has fingers of up to 4 um, like the PMOS, which also makes each column 2.8 um
+narrower.
+
+Divider shields on the centre crossing
+--------------------------------------
+
+With the narrower columns the inner divider lines moved towards the centre line, and the met4
+shield beside qn, 1.6 um off its line, landed on the met4 crossing that takes the I latch's QB
+to the Q latch's DB. LVS found in shorted to VSS. The shields now stand off by at most what
+leaves the crossing clear.

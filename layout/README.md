@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 72.1 by 163.8 um (11813 um2). The
+LO buffer chains and both switching quads, and it measures 63.8 by 141.3 um (9016 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -21,10 +21,25 @@ From the top down:
   track below them. The crossing that closes the divide-by-two loop sits on the centre line;
   grounded met2 lines separate its side-by-side jogs, and each clock line from its
   neighbouring jog.
-* The four buffer inputs (MIM), then the feedback resistors, then four buffer columns side by
-  side in the order ip, in, qn, qp. Each column has its PMOS in an n-tap ring on one side and
-  its NMOS in a p-tap ring on the other, stages going down, with the stage-to-stage wiring in
-  the gap between the rings. Neighbouring columns are mirror images and share their rings.
+* The LO channel: two met3 tracks between three grounded shields, which carry the divider
+  outputs to the converters (see "LO lines").
+* Four buffer columns side by side in the order ip, in, qn, qp. Each column has its PMOS in an
+  n-tap ring on one side and its NMOS in a p-tap ring on the other, stages going down, with
+  the stage-to-stage wiring in two lanes in the gap between the rings. Neighbouring columns
+  are mirror images and share their rings. The rows are:
+
+  | Row | PMOS side (ring to gap) | NMOS side (gap outwards) |
+  |---|---|---|
+  | converter | xla (diode), xlb | xb, xa |
+  | tail | xpark, 1 um lower | xtail |
+  | 2 to 4 | xp2, xp3, xp4 | xn2, xn3, xn4 |
+  | driver | xp5 | |
+  | pull-down | xpd | |
+
+  The converter's two drain nets cross the gap at two heights (dg above, o1 below), and the
+  pair's sources join on one bar that drops to the tail's drain. The EN strip (xpark's gate)
+  and the NB strip (the tails' gates) cross all four columns 1 um apart. xpd takes its gate
+  (o3) from xp4's gate over met3 and returns its source to the driver's VLOW ring over met4.
 * One deep n-well under the four columns with the four driver NMOS, each in its own p-tap ring
   at VLOW, and an n-well and n-tap ring at VDD around the well. A long driver is centred in
   its column, so that the rings of mirrored neighbours stay apart.
@@ -36,26 +51,38 @@ From the top down:
 
 ## LO lines
 
-Every LO line is a straight met4 line with a met4 shield on each side, tied to VSS between the
-divider and the buffers and to VDD between the drivers and the quads. The four lines
-from the divider start on the top channel track and end on the buffer input caps, and the
-four lines from the drivers start at the driver drains and end on the lower gate bus, so
-the lines of each group have one length. Inside the quads every stub runs to the farther bus
-of its pair, and each gate bus lies between two shields at VDD. The extracted wiring
-capacitance of the LO nets (signoff extract, Magic, capacitance to every other net) is:
+Each divider output leaves the top channel track of its latch as a straight met4 line with a
+grounded met4 shield on each side, lands on the LO channel above the columns and runs along
+it to its two converters: the pair gate xb in its own column and xa in its
+neighbour. ip and qn take the upper track, in and qp the lower one, and every track has a
+grounded shield on each side. The drawing keeps the four lines alike:
+
+* Each pair of columns is mirrored about its shared NMOS ring, and in is the mirror image of
+  ip (qp of qn). The Q pair is the I pair moved right by two columns.
+* Every met4 line runs down to the lower track, and every gate stub runs up to the upper one,
+  so each line crosses the other line of its pair once (a gate stub under the other's
+  track) and all four have one length.
+* The met4 shields stand up to 1.6 um off their line, as far as the met4 crossing on the
+  divider's centre line allows (1.09 um with the present columns).
+
+The lines from the drivers to the quads are straight met4 from the driver drain to the lower
+gate bus, between two shields at VDD, and inside the quads every stub runs to the
+farther bus of its pair, with each gate bus between two shields at VDD. The extracted wiring
+capacitance of the LO nets (`signoff extract signoff/lo_core.toml lo_core`, Magic,
+capacitance to every other net) is:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 49.69 | gip | 51.42 |
-| in | 49.29 | gin | 51.20 |
-| qp | 49.48 | gqp | 51.42 |
-| qn | 49.65 | gqn | 51.20 |
-| ckp | 37.06 | ckn | 36.94 |
+| ip | 38.56 | gip | 59.03 |
+| in | 38.24 | gin | 58.82 |
+| qp | 38.33 | gqp | 59.03 |
+| qn | 38.57 | gqn | 58.82 |
+| ckp | 35.51 | ckn | 35.39 |
 
-Of each gate line's 51 fF, about 18 fF is to VLOW and 18 fF to VDD. Each divider output has
-24.5 to 25.4 fF to ground and 1.1 to 1.5 fF to each output a quarter period away. Why the
-outputs and clock lines are shielded this way is in the design failures page ("Quadrature of
-the drawn core").
+Each divider output has 25.0 to 25.5 fF to ground, 2.5 fF to the other output of its latch
+and 1.1 to 1.4 fF to each output a quarter period away. Of each gate line's 59 fF, 24 fF is to
+VLOW and 19 fF to VDD. Why the outputs and clock lines are shielded this way is in the design
+failures page ("Quadrature of the drawn core").
 
 ## Ports
 
@@ -67,24 +94,25 @@ cell.
 | VDD | met1 | n-tap ring of the deep n-well, joined to every PMOS ring |
 | VDD_DIV | met1 | strap over the latch loads |
 | VSS | met3 | strap under the buffer columns, joined to the latch rings |
-| EN | met3 | strip across the columns at the enable row |
+| EN | met3 | strip across the columns at xpark's gate |
 | LO2P, LO2N | met4 | top plates of the clock coupling caps |
-| NB | met3 | tail-bias track |
+| NB | met3 | tail-bias track of the latches, joined on the centre line to the strip across the converter tails |
 | VCK | met1 | link between the clock bias resistors |
-| VLOW | met3 | strap over the driver rings |
+| VLOW | met3 | strap over the driver rings, which also take xpd's source |
 | FIP, FIN, FQP, FQN | met3 | fold buses under the quads |
 | IFIP, IFIN, IFQP, IFQN | met3 | IF buses above the quads |
 
 ## Sizes
 
-The device sizes stand in a table at the top of lo_core.py, one line a device, as in the cells'
-netlists. When the cells are resized, that table is updated and the script rerun. Widths and
-finger counts move the rows, columns and rings, and the floorplan follows. A device added to a
-cell needs a place and wiring in the script. Wide devices are split into fingers of at most
-4 um (buffer PMOS and drivers), 2 um (buffer NMOS) or 2.5 um (latch), which LVS merges back.
-The latch tails keep the 10 um fingers of their netlist, because the kit scales its corner
-threshold shift with each finger's width and a tail of 2.5 um fingers carried 17 % less at
-ss, -40 C.
+The device sizes stand in a table at the top of lo_core.py, one line a device (width, length
+and finger count, as in the cells' netlists). When a cell is resized, that table is updated
+and the script rerun. Widths and finger counts move the rows, columns and rings, and the
+floorplan follows. A device added to a cell needs a place and wiring in the script. Wide
+devices are split into fingers of at most 4 um (buffers and drivers) or 2.5 um (latch),
+which LVS merges back. The buffer NMOS had 2 um fingers once, and the kit's larger threshold
+shift on narrow fingers then left the drawn chain too weak at the slow corners. The latch tails
+keep the 10 um fingers of their netlist, because the kit scales its corner threshold shift with
+each finger's width and a tail of 2.5 um fingers carried 17 % less at ss, -40 C.
 The drivers take wider fingers only if 4 um ones would not fit in a column.
 The quad switches keep the finger width of their netlist.
 
