@@ -342,7 +342,15 @@ DEVICE_GAP = 0.7
 PARK_DROP = 1.0
 
 
+# xpd keeps the finger width of its netlist: with 4 um fingers the drawn chain left the quad
+# gates above VLOW at ss, 125 C.
+NETLIST_FINGER = {"xpd"}
+
+
 def buffer_finger(name):
+    w, _, nf = SIZE["lobuf", name]
+    if name in NETLIST_FINGER:
+        return snap(w / nf)
     return P_FINGER if MODEL["lobuf", name].startswith("pfet") else N_FINGER
 
 
@@ -499,9 +507,9 @@ def buffer_column(plan, lo_rows):
 
 
 def driver_finger(plan):
-    """Finger width of the driver NMOS: 4 um, or wider if its ring would not fit in a column."""
+    """Finger width of the driver NMOS: its netlist's, or wider if its ring would not fit in a column."""
     w, l, nf = SIZE["lobuf", "xn5"]
-    finger = 4.0
+    finger = snap(w / nf)
     while mos_size(w, l, nf, finger)[0] + 2 * (0.35 + RING) > plan["width"] - 2.0:
         finger += 0.5
     return finger
@@ -887,10 +895,15 @@ def main(path):
             vline(M2, plan["out"], drain_y, drv["d"].cy)
             via(plan["out"], drv["d"].cy, M2, M4)
             ring_top, source = drv["ring"]["top"], pins["vlow"]
-            vlow_x = snap(max(source.x0, ring_top.x0) / 2 + min(source.x1, ring_top.x1) / 2)
-            via(vlow_x, source.cy, M1, M4)
-            vline(M4, vlow_x, source.cy, ring_top.cy)
-            via(vlow_x, ring_top.cy, M1, M4)
+            # straight down where the source bar lies over the driver ring, else along the
+            # ring top on a met4 jog as wide as the via pads, to avoid a notch
+            down = snap(min(max(source.cx, ring_top.x0 + 0.5), ring_top.x1 - 0.5))
+            up = snap(min(max(down, source.x0 + 0.3), source.x1 - 0.3))
+            via(up, source.cy, M1, M4)
+            vline(M4, up, source.cy, ring_top.cy)
+            if up != down:
+                hline(M4, up, down, ring_top.cy, 0.6)
+            via(down, ring_top.cy, M1, M4)
             vdd_x = pins["vdd"]["left"].cx
             column = {"en": C.glob(pins["en"]), "nb": C.glob(pins["nb"]), "vss_top": C.glob(pins["vss_top"]),
                       "vdd": C.glob(pins["vdd"]["bottom"]), "vss": C.glob(pins["vss"]["bottom"]),
