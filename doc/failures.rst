@@ -497,7 +497,10 @@ together left the gates at 1.17 V against a VLOW of 0.77 V, as did the drawing o
 had 4 um fingers (1.10 V). Narrow fingers take a larger corner threshold shift in the kit, and
 the first stages then swing short of the supply (o2 reached 1.21 V at ss_cold). Every buffer
 NMOS now has fingers of up to 4 um, like the PMOS, which also makes each column 2.8 um
-narrower.
+narrower. `signoff run signoff/lo_core.toml` then passed ss_cold (0.34 V, 0.009 degree) but
+still left the gates at 0.88 V at ss_hot, 27 mV short of the 10 % mark, with xn5 in 4 um and
+xpd in 4 um fingers against 12 and 8 um in the netlist. Both pull-downs now keep their
+netlist's finger width, which makes the core 12 um taller.
 
 Divider shields on the centre crossing
 --------------------------------------

@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 63.8 by 141.3 um (9016 um2). The
+LO buffer chains and both switching quads, and it measures 63.8 by 153.3 um (9782 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -39,7 +39,8 @@ From the top down:
   The converter's two drain nets cross the gap at two heights (dg above, o1 below), and the
   pair's sources join on one bar that drops to the tail's drain. The EN strip (xpark's gate)
   and the NB strip (the tails' gates) cross all four columns 1 um apart. xpd takes its gate
-  (o3) from xp4's gate over met3 and returns its source to the driver's VLOW ring over met4.
+  (o3) from xp4's gate over met3 and returns its source to the driver's VLOW ring over met4,
+with a jog along the ring's top where the two do not overlap.
 * One deep n-well under the four columns with the four driver NMOS, each in its own p-tap ring
   at VLOW, and an n-well and n-tap ring at VDD around the well. A long driver is centred in
   its column, so that the rings of mirrored neighbours stay apart.
@@ -73,10 +74,10 @@ capacitance to every other net) is:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.56 | gip | 59.03 |
-| in | 38.24 | gin | 58.82 |
-| qp | 38.33 | gqp | 59.03 |
-| qn | 38.57 | gqn | 58.82 |
+| ip | 38.56 | gip | 59.56 |
+| in | 38.24 | gin | 59.36 |
+| qp | 38.33 | gqp | 59.56 |
+| qn | 38.57 | gqn | 59.36 |
 | ckp | 35.51 | ckn | 35.39 |
 
 Each divider output has 25.0 to 25.5 fF to ground, 2.5 fF to the other output of its latch
@@ -108,19 +109,32 @@ The device sizes stand in a table at the top of lo_core.py, one line a device (w
 and finger count, as in the cells' netlists). When a cell is resized, that table is updated
 and the script rerun. Widths and finger counts move the rows, columns and rings, and the
 floorplan follows. A device added to a cell needs a place and wiring in the script. Wide
-devices are split into fingers of at most 4 um (buffers and drivers) or 2.5 um (latch),
-which LVS merges back. The buffer NMOS had 2 um fingers once, and the kit's larger threshold
-shift on narrow fingers then left the drawn chain too weak at the slow corners. The latch tails
+devices are split into fingers of at most 4 um (buffers) or 2.5 um (latch), which LVS
+merges back. The driver NMOS and xpd keep the finger width of their netlist (12 and 8 um),
+and the driver NMOS takes wider fingers only if it would not fit in a column. The kit shifts a
+narrow finger's threshold further at the slow corners, and with narrower fingers the drawn
+chain was too weak there (design failures, "Drawn converter chain too weak at the slow
+corners"). The latch tails
 keep the 10 um fingers of their netlist, because the kit scales its corner threshold shift with
 each finger's width and a tail of 2.5 um fingers carried 17 % less at ss, -40 C.
-The drivers take wider fingers only if 4 um ones would not fit in a column.
 The quad switches keep the finger width of their netlist.
 
 ## Checks
 
 `signoff run signoff/lo_core.toml` checks the drawing: DRC in the KLayout deck and in Magic's
 full rules, LVS against cells/lo_core.spice, and the lo bench at the five corners on Magic's
-own netlist. On the drawing described here it gave no DRC error, an LVS match and a quadrature
-error of 0.03 to 0.45 degree (worst at ss_cold), and SIGNOFF PASS. `make extracted` writes
+own netlist. On the drawing described here it gave no DRC error, an LVS match, the planted
+fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate low levels:
+
+| Corner | Quadrature error (deg) | Gate low (V) | VLOW (V) |
+|---|---|---|---|
+| tt | 0.008 | 0.67 | 0.80 |
+| ss_hot | 0.194 | 0.79 | 0.77 |
+| ff_cold | 0.004 | 0.80 | 0.93 |
+| ss_cold | 0.012 | 0.34 | 0.47 |
+| ff_hot | 0.042 | 0.72 | 0.83 |
+
+ss_hot has the least room: its gates must reach 0.855 V, 10 % of the swing above VLOW.
+`make extracted` writes
 Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
 simulates; `make pex` compares the two on the lo bench (doc/pex.rst).
