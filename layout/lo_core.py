@@ -26,16 +26,16 @@ latch   xckn   nfet_01v8     16    0.15  2
 latch   xtail  nfet_01v8     80    0.25  8
 lobuf   xa     nfet_01v8     10    0.15  1
 lobuf   xb     nfet_01v8     10    0.15  1
-lobuf   xla    pfet_01v8     8     0.15  1
-lobuf   xlb    pfet_01v8     8     0.15  1
-lobuf   xtail  nfet_01v8     24    0.25  1
+lobuf   xla    pfet_01v8_lvt 16    0.35  1
+lobuf   xlb    pfet_01v8_lvt 16    0.35  1
+lobuf   xtail  nfet_01v8     32    0.25  1
 lobuf   xpark  pfet_01v8     0.5   0.15  1
-lobuf   xp2    pfet_01v8     6     0.15  1
-lobuf   xn2    nfet_01v8     2     0.15  1
-lobuf   xp3    pfet_01v8     16    0.15  1
-lobuf   xn3    nfet_01v8     8     0.15  1
-lobuf   xp4    pfet_01v8     48    0.18  1
-lobuf   xn4    nfet_01v8     20    0.15  1
+lobuf   xp2    pfet_01v8     12    0.15  1
+lobuf   xn2    nfet_01v8     4     0.15  1
+lobuf   xp3    pfet_01v8     12    0.15  1
+lobuf   xn3    nfet_01v8     12    0.15  1
+lobuf   xp4    pfet_01v8     40    0.18  1
+lobuf   xn4    nfet_01v8     16    0.15  1
 lobuf   xp5    pfet_01v8     32    0.15  4
 lobuf   xn5    nfet_01v8     96    0.15  8
 lobuf   xpd    pfet_01v8     32    0.15  4
@@ -54,7 +54,7 @@ for line in SIZES.strip().splitlines():
 # GDS layers of the kit
 NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
 POLY, LICON, NPC, POLYRES = (66, 20), (66, 44), (95, 20), (66, 13)
-NSDM, PSDM, RPM = (93, 44), (94, 20), (86, 20)
+NSDM, PSDM, RPM, LVTN = (93, 44), (94, 20), (86, 20), (125, 44)
 LI, MCON, M1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
 M2, VIA2, M3, VIA3, M4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
@@ -414,6 +414,13 @@ def buffer_column(plan, lo_rows):
     p_ring = ring(plan["p_left"] - 0.35, ring_bottom, plan["p_right"], ring_top, "n")
     n_ring = ring(plan["n_left"] - 0.35, ring_bottom, plan["n_right"], ring_top, "p")
     pins["vdd"], pins["vss"] = p_ring, n_ring
+
+    # One low-Vt marker over the whole mirror, because two would stand closer than lvtn.2
+    # allows. It encloses every gate by 0.18 um and stays 0.36 um off the standard PMOS.
+    low_vt = [dev[name]["box"] for name in dev if MODEL["lobuf", name].endswith("_lvt")]
+    if low_vt:
+        C.rect(LVTN, min(box.x0 for box in low_vt) - 0.18, min(box.y0 for box in low_vt) - 0.18,
+               max(box.x1 for box in low_vt) + 0.18, max(box.y1 for box in low_vt) + 0.18)
 
     # sources to the rings; xpd returns to VLOW and the pair to its tail
     for name in ("xla", "xlb", "xpark", "xp2", "xp3", "xp4", "xp5"):
