@@ -48,8 +48,9 @@ replica is the next step if the spread needs it.
 own poly, held there by a one-transistor amplifier and a PMOS mirror, so the stack holds a
 single Vgs and works at 1.62 V and -40 C. The threshold falls by about 1 mV/K while the
 overdrive rises with temperature, so Vgs moves much less than either. IB_DIV times the latch
-load stays within 12 % of its tt value at every corner and crossing, and IB_DIV within 0.80 to
-1.30 times its 100 uA design. This current feeds the divider tails, the clock bias, the VLOW
+load, the divider's swing, stays within 0.33 to 0.47 V over the corners and skew corners (not
+within 12 % of tt, as an earlier reading had it), and IB_DIV within 0.80 to 1.30 times its
+100 uA design. This current feeds the divider tails, the clock bias, the VLOW
 replica and the standing current into VLOW. The switch current then also goes as V/R, so the
 IF common mode, which is the switch current times the IF load, holds over the poly corners.
 The loop is a feedback amplifier with a 20 pF dominant pole.
@@ -160,16 +161,20 @@ converter, a switch conducts while its divider output is high, as before.
      - about 4 mV of Vt sigma a device; 20 fF on each divider output, against the 300 fF
        coupling caps of the first core
    * - mirror xla, xlb
-     - 8/0.15
-     - pulls the converter output to VDD, so the first inverter sees a full high level
+     - 16/0.35, low Vt
+     - pulls the converter output to VDD, so the first inverter sees a full high level. The
+       divider outputs sit 0.23 V under VDD, so a standard PMOS diode (about 1.1 V of Vsg at
+       ss, 1.62 V, -40 C) left the pair in triode; the low-Vt device at 16/0.35 also has half
+       the offset of an 8/0.15 standard one
    * - tail xtail
-     - 24/0.25
-     - three times IB_DIV's reference density, 300 uA at tt; falls to zero with NB when EN is
+     - 32/0.25
+     - four times IB_DIV's reference density, 400 uA at tt; falls to zero with NB when EN is
        low
    * - inverters 2, 3, 4
-     - 6 and 2, 16 and 8, 48 (L 0.18) and 20
-     - taper of about three into the driver's 130 fF; the first trips above mid-supply, since
-       the converter output swings from its tail node (about 0.6 V) to VDD
+     - 12 and 4, 12 and 12, 40 (L 0.18) and 16
+     - taper into the driver's 130 fF; the first trips above mid-supply, since the converter
+       output swings from its tail node (about 0.6 V) to VDD; the second has equal widths, so
+       its strong NMOS pulls the next line low early against the mirror's slower release
    * - driver xp5, xn5, xpd
      - 32, 96 (deep n-well), 32
      - pull-up to VDD, and two pull-downs to VLOW, the PMOS one for the fast-PMOS corners
@@ -186,25 +191,26 @@ slope. Sigma budget of one gate line's timing at ss_cold:
 
    * - Source
      - Estimate
-   * - converter offset, about 6 mV (pair and mirror), over 14 mV/ps
-     - 0.45 ps
-   * - first inverter's trip point, about 6 mV, over the converter's edge (300 uA into about
-       20 fF, 15 mV/ps)
-     - 0.4 ps
+   * - converter offset, about 5 mV (pair and low-Vt mirror), over 14 mV/ps
+     - 0.35 ps
+   * - first inverter's trip point, about 5 mV, over the converter's edge (400 uA into about
+       25 fF, 16 mV/ps)
+     - 0.3 ps
    * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
      - 0.5 ps
    * - one line
-     - 0.8 ps, 0.45 degree
+     - 0.7 ps, 0.4 degree
 
 A quad's differential drive crosses at the mean of its two lines, so the I drive's timing
 has about 0.7 times one line's sigma and the phase error between I and Q about one line's:
-0.45 degree at ss_cold against a target of 0.7 degree at every corner. With 0.1 dB of gain
+0.4 degree at ss_cold by hand. The limit of the phase error sigma is 1 degree at every corner
+with a goal of 0.7 degree; make mismatch records it (Mismatch). With 0.1 dB of gain
 error, 0.7 degree gives about 35 dB on the worst of 100 draws. The lo_quadrature row of the
 drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has room.
 
-The converters draw 1.2 mA from IB_DIV at tt and the self-biased first stages' standing
-current goes, so the buffers stay at or under the 7.9 mA of the first drawn core (lo bench at
-tt). No stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near
+The converters draw 1.6 mA from IB_DIV at tt and the self-biased first stages' standing
+current goes, so the buffers stay near the 7.9 mA of the first drawn core (7.73 mA in the lo
+bench at tt on the schematic). No stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near
 0.6 V and its tail keeps about 0.4 V, and every inverter sees an edge of 15 mV/ps or more.
 
 Gate drive at the skew corners
@@ -225,7 +231,9 @@ the NMOS, 32/0.15 um with its gate on the stage before, did: its Vsg is VLOW its
 largest exactly where the PMOS switch is fast, and the gates then reached 0.76 V with 0.31 mA a
 switch, and no longer overshot VDD. Its gate leads the NMOS's by one stage, so both pull-downs
 briefly overlap the pull-up once a period and dump that charge into VLOW. Each gate must reach
-within 10 % of its swing of VLOW and the chain must settle at fs and sf at both temperature
+within 10 % of its swing of VLOW, but that alone passes a switch at half its current, so the
+skew corners are judged by the chain's gain and IF common mode, and the lo bench prints each
+switch's current (``iswitch_ma``); the chain must settle at fs and sf at both temperature
 ends.
 
 The divider's swing is set by IB_DIV times the latch load, which the V/R law holds (0.33 to
@@ -418,7 +426,8 @@ LNA's omega_T against its sloped load 0.8 dB, the mixer load's untracked 10 kohm
 split and switching 0.5 dB, tank detuning 0.7 dB.
 
 Image rejection, worst of 20 draws at ss_hot and ss_cold, at least 30 dB: sigma of the phase
-error 0.9 degree or less and of the gain error 0.1 dB or less. The drawn core's own quadrature
+error 1 degree or less (goal 0.7 degree, the one phase figure of this plan) and of the gain
+error 0.1 dB or less. The drawn core's own quadrature
 error (lo_quadrature) is held to 0.5 degree, so layout asymmetry leaves the rest.
 
 Benches and rows

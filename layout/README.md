@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 63.8 by 153.3 um (9782 um2). The
+LO buffer chains and both switching quads, and it measures 65.1 by 154.3 um (10038 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -74,11 +74,11 @@ capacitance to every other net) is:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.56 | gip | 59.56 |
-| in | 38.24 | gin | 59.36 |
-| qp | 38.33 | gqp | 59.56 |
-| qn | 38.57 | gqn | 59.36 |
-| ckp | 35.51 | ckn | 35.39 |
+| ip | 37.90 | gip | 59.60 |
+| in | 37.63 | gin | 59.38 |
+| qp | 37.68 | gqp | 59.60 |
+| qn | 37.96 | gqn | 59.38 |
+| ckp | 36.14 | ckn | 36.02 |
 
 Each divider output has 25.0 to 25.5 fF to ground, 2.5 fF to the other output of its latch
 and 1.1 to 1.4 fF to each output a quarter period away. Of each gate line's 59 fF, 24 fF is to
@@ -118,6 +118,9 @@ corners"). The latch tails
 keep the 10 um fingers of their netlist, because the kit scales its corner threshold shift with
 each finger's width and a tail of 2.5 um fingers carried 17 % less at ss, -40 C.
 The quad switches keep the finger width of their netlist.
+The converter mirror (xla, xlb) is the kit's low-Vt PMOS: one LVTN marker covers the whole
+mirror of a column, enclosing every gate by 0.18 um, because two markers would stand closer
+than lvtn.2 allows.
 
 ## Checks
 
@@ -128,13 +131,16 @@ fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate
 
 | Corner | Quadrature error (deg) | Gate low (V) | VLOW (V) |
 |---|---|---|---|
-| tt | 0.008 | 0.67 | 0.80 |
-| ss_hot | 0.194 | 0.79 | 0.77 |
-| ff_cold | 0.004 | 0.80 | 0.93 |
-| ss_cold | 0.012 | 0.34 | 0.47 |
-| ff_hot | 0.042 | 0.72 | 0.83 |
+| tt | 0.061 | 0.68 | 0.80 |
+| ss_hot | 0.127 | 0.64 | 0.76 |
+| ff_cold | 0.017 | 0.80 | 0.93 |
+| ss_cold | 0.124 | 0.35 | 0.47 |
+| ff_hot | 0.055 | 0.73 | 0.83 |
 
-ss_hot has the least room: its gates must reach 0.855 V, 10 % of the swing above VLOW.
+Every gate reaches below VLOW, so the 10 % reach rule holds with room at every corner. The
+worst, 0.127 degree at ss_hot, is about a quarter of the 0.5 degree limit and inside the 0.25
+degree aimed at. The buffers draw 8.40 mA at tt in this run (7.31 to 9.59 mA over the five
+corners), and each switch 0.37 to 0.54 mA.
 `make extracted` writes
 Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
 simulates; `make pex` compares the two on the lo bench (doc/pex.rst).
