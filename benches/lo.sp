@@ -4,10 +4,10 @@ PureBandFront lo: LO core with its bias and the mixers as load, quadrature of th
 .include ../cells/mixer.spice
 .include stimulus.spice
 
-* one LO period, and the measured window: 60 ns, as in chain and irr, lets the VLOW integrator
-* take up the drivers' gate charge after LO2 starts (about 40 ns)
+* one LO period, and the measured window: it starts at tsettle, as in chain and irr, when the
+* VLOW integrator has taken up the drivers' gate charge after LO2 starts
 .param tlo={2*tlo2}
-.param tstart=60n
+.param tstart={tsettle}
 .param periods=16
 .csparam tlo={tlo}
 .csparam vdd={vdd}

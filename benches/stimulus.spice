@@ -4,8 +4,11 @@
 .param tlo2={1/3118.5e6}
 .param tif={1/15.75e6}
 
-* settling, six times the mixers' 10 ns input coupling, then exactly two IF periods
-.param tsettle=60n
+* settling, then exactly two IF periods. The mixers' 10 ns input coupling would settle in 60 ns,
+* but VLOW's integrator (62 by 62 um) still moves VLOW by about 25 mV from 60 to 80 ns at ss,
+* 125 C, and the post scripts then refused draws as not settled; from 100 ns VLOW stays within
+* about 1 mV and the two IF periods agree within 0.05 degree (irr draws at tt and ss_hot)
+.param tsettle=100n
 .param tstop={tsettle + 2*tif}
 .csparam tsettle={tsettle}
 .csparam tstop={tstop}

@@ -10,8 +10,10 @@ xb o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xla dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, four copies of the IB_DIV reference density: 400 uA at tt
-xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail, five copies of the IB_DIV reference density: 500 uA at tt. At 400 uA the converter
+* output fell at about 5 mV/ps where the first inverter trips, and over 20 irr draws at tt the
+* phase error had a sigma of about 2 degrees; 500 uA halves it
+xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * enable: NB falls to VSS with EN low, and o1 parks at VDD, so OUT parks at VDD
 xpark o1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -167,9 +167,10 @@ converter, a switch conducts while its divider output is high, as before.
        ss, 1.62 V, -40 C) left the pair in triode; the low-Vt device at 16/0.35 also has half
        the offset of an 8/0.15 standard one
    * - tail xtail
-     - 32/0.25
-     - four times IB_DIV's reference density, 400 uA at tt; falls to zero with NB when EN is
-       low
+     - 40/0.25
+     - five times IB_DIV's reference density, 500 uA at tt; falls to zero with NB when EN is
+       low. At 400 uA the irr bench's phase error over 20 draws at tt on the drawn core had a
+       sigma of about 2 degrees (Design failures, "Converter output too slow at 400 uA")
    * - inverters 2, 3, 4
      - 12 and 4, 12 and 12, 40 (L 0.18) and 16
      - taper into the driver's 130 fF; the first trips above mid-supply, since the converter
@@ -193,25 +194,29 @@ slope. Sigma budget of one gate line's timing at ss_cold:
      - Estimate
    * - converter offset, about 5 mV (pair and low-Vt mirror), over 14 mV/ps
      - 0.35 ps
-   * - first inverter's trip point, about 5 mV, over the converter's edge (400 uA into about
-       25 fF, 16 mV/ps)
-     - 0.3 ps
+   * - first inverter's trip point, about 5 mV, over the converter's falling edge, which
+       the drawn core gives at about 5 mV/ps at 400 uA (not the 16 mV/ps first estimated)
+     - 1 ps at 400 uA, about 0.7 ps at 500 uA
    * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
      - 0.5 ps
    * - one line
-     - 0.7 ps, 0.4 degree
+     - about 1 ps, 0.6 degree
 
 A quad's differential drive crosses at the mean of its two lines, so the I drive's timing
 has about 0.7 times one line's sigma and the phase error between I and Q about one line's:
-0.4 degree at ss_cold by hand. The limit of the phase error sigma is 1 degree at every corner
-with a goal of 0.7 degree; make mismatch records it (Mismatch). With 0.1 dB of gain
+about 0.6 degree by hand. The irr bench measures more: at tt on the drawn core the
+divider's edge is 8 mV/ps, not 14, and the converter's falling edge 5 to 7 mV/ps at 400 uA.
+The limit of the phase error sigma is 1 degree at every corner with a goal of 0.7 degree;
+make mismatch records it (Mismatch). With 0.1 dB of gain
 error, 0.7 degree gives about 35 dB on the worst of 100 draws. The lo_quadrature row of the
 drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has room.
 
-The converters draw 1.6 mA from IB_DIV at tt and the self-biased first stages' standing
-current goes, so the buffers stay near the 7.9 mA of the first drawn core (7.73 mA in the lo
-bench at tt on the schematic). No stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near
-0.6 V and its tail keeps about 0.4 V, and every inverter sees an edge of 15 mV/ps or more.
+The converters draw 2.0 mA from IB_DIV at tt and the self-biased first stages' standing
+current goes. The buffers draw more than the 7.9 mA of the first drawn core (lo bench on the
+drawn core, see the LO core layout's README), and the chain at tt stays under 25 mA. No
+stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near 0.6 V
+and its tail keeps about 0.4 V. The first inverter sees the converter's edge, the slowest in
+the chain; every later inverter sees an edge of 12 mV/ps or more (irr draw at tt).
 
 Gate drive at the skew corners
 ------------------------------

@@ -6,7 +6,12 @@ hand calculation. A second reading of the plan added R10 and R11, and R12 came f
 circuit. R13 to R15 came from running the first circuit at the crossings and over mismatch, and
 R16 to R19 from a reading of the revised plan by hand. R20 to R26 came from a fresh reading of
 the revised plan (Architecture), given only the specification and the plan, with hand
-calculation and small ngspice decks of the reviewer's own at the five corners. Each row gives
+calculation and small ngspice decks of the reviewer's own at the five corners. R27 to R29
+came from running the whole built front end with lo_core drawn: 100 mismatch draws, the process
+skew corners and the VLOW loop's mirrors by hand. R34 to R41 came from a fresh reading of the
+plan changed for them (Architecture, "LO conversion", "Gate drive at the skew corners" and
+"VLOW loop"), given only the specification and the changed plan, with hand calculation and
+ngspice decks of the reviewer's own on the schematic cells. Each row gives
 the failing case, its severity, what we did about it and the test or run that now covers it.
 
 .. list-table::
@@ -218,3 +223,89 @@ the failing case, its severity, what we did about it and the test or run that no
      - low
      - A loop with a single Vgs in its stack.
      - bias bench at ss_cold
+   * - R27
+     - Image rejection over mismatch on the drawn core: the worst of 100 draws at ss_cold gave
+       17.75 dB (phase error sigma 3.49 degrees), because each first buffer stage, an
+       AC-coupled inverter at its own trip point, sat near threshold, and its output's slope at
+       the second stage's trip point was about 2.4 mV/ps, so each mV of trip-point offset
+       became 0.25 degree.
+     - high
+     - The timing decision is taken on the divider's differential edge (about 14 mV/ps at
+       ss_cold): each gate line has a differential converter DC-coupled to its divider pair,
+       with a low-Vt PMOS mirror 16/0.35 and a 400 uA tail, then inverters that see full-swing
+       edges only (Architecture, "LO conversion").
+     - ``image_rejection_cold``; make mismatch (doc/mismatch.rst); MISMATCH_FIGURES
+   * - R28
+     - At fs, 1.62 V, 125 C with high passives the drawn core left the quads off: the gates
+       swung only between 1.14 and 1.82 V against a VLOW of 0.88 V, and the chain's IF common
+       mode fell to 19 mV.
+     - high
+     - The cause was the driver NMOS's pull-down, which has only VDD less VLOW of drive and is
+       slow there while the PMOS replica puts VLOW high. A PMOS pull-down to VLOW beside it
+       (xpd, 32/0.15 um, gate on the stage before) has VLOW itself as Vsg (Architecture, "Gate
+       drive at the skew corners").
+     - make crossings (doc/crossings.rst, doc/lo_crossings.rst): chain and lo at sf and fs at
+       both temperature ends; CROSSING_FIGURES
+   * - R29
+     - The VLOW loop's proportional diode carried the difference of two mirrors (2.2 IB_DIV
+       less twice the replica's current, about 20 uA with a sigma of 6 to 7 uA), so at -2
+       sigma its pole fell near the crossover and the margin to about 40 degrees.
+     - high
+     - The diode takes a quarter of IB_DIV of its own (xpzd), the shunt mirrors it 16 to 1 and
+       the integrator's capacitor is 62 by 62 um (Design failures, "VLOW margin rode on a
+       difference of two mirrors").
+     - ``vlow_stability_draws`` and ``vlow_step_margin_draws``, 20 draws each at ss_hot and
+       ff_hot, 45 degrees or more on every draw; VLOW_FIGURES
+   * - R34
+     - The converter's mismatch was three to five times its budget: an 8/0.15 PFET mirror has
+       about 9.4 mV of Vt sigma, and the reviewer's decks gave a gate line's timing sigma of
+       2.4 degrees at ss_cold, 1.5 at ss_hot and 1.3 at tt.
+     - high
+     - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 400 uA; the
+       budget in Architecture, "LO conversion", is at the final sizes.
+     - make mismatch (phase error sigma at five corners)
+   * - R35
+     - With a standard PMOS diode at about 1.1 V of Vsg at ss, 1.62 V, -40 C, the converter's
+       pair sits in triode: common source 0.40 V, 52 mV across the pair, tail 240 against
+       280 uA.
+     - high
+     - The low-Vt mirror (R34) lifts the diode's drain, so the pair keeps its saturation.
+     - lo bench at ss_cold (``signoff run signoff/lo_core.toml``); make mismatch at ss_cold
+   * - R36
+     - At fs, 125 C the reviewer's isolated driver decks gave the switches 0.30 to 0.79 mA
+       against about 0.6 mA, depending on the pull-down, and the drivers dump 2.0 to 2.4 mA
+       of gate charge into VLOW.
+     - medium
+     - The PMOS pull-down (R28) and the VLOW loop's shunt take that charge; the chain at
+       fs_hot is judged by its gain and IF common mode.
+     - make crossings: chain, lo (``iswitch_ma``) and vlow at fs and sf at both ends
+   * - R37
+     - The gate-reach rule (within 10 % of the swing of VLOW) passes a switch at half its
+       current.
+     - medium
+     - The skew corners are judged by the chain's gain and IF common mode, and the lo bench
+       prints each switch's current (Architecture, "Gate drive at the skew corners").
+     - make crossings (chain gain, ``if_cm_v``, lo ``iswitch_ma``)
+   * - R38
+     - The VLOW draws should include ff_cold, where the loop runs fastest.
+     - medium
+     - No row was added. A run outside CI, ``signoff sim signoff/purebandfront.toml vlow
+       --corner ff_cold --samples 20`` on the schematic, gave at least 55.9 degrees idle, 55.8
+       running and 58.2 from the step over the 20 draws.
+     - that run only; the rows over draws stay at ss_hot and ff_hot
+   * - R39
+     - The plan said the divider's swing holds within 12 % of tt, but it spans 0.33 to 0.47 V
+       over the corners and skew corners.
+     - low
+     - The plan now gives the range (Architecture, "Two current laws").
+     - lo bench ``divider_swing_v`` at the corners and crossings
+   * - R40
+     - The plan gave the phase error's limit three ways (0.7, 0.9 and 1.0 degree).
+     - low
+     - One figure: a sigma of 1 degree or less, 0.7 degree aimed.
+     - make mismatch
+   * - R41
+     - Mismatch at the skew corners is run at the cold ends only.
+     - low
+     - SKEW_FIX
+     - make mismatch (fs_cold, sf_cold)

@@ -528,3 +528,110 @@ With the narrower columns the inner divider lines moved towards the centre line,
 shield beside qn, 1.6 um off its line, landed on the met4 crossing that takes the I latch's QB
 to the Q latch's DB. LVS found in shorted to VSS. The shields now stand off by at most what
 leaves the crossing clear.
+
+Converter pair in triode and mirror mismatch at ss_cold
+-------------------------------------------------------
+
+The first converter (pair 10/0.15, standard PMOS mirror 8/0.15, tail 24/0.25 at 300 uA) took
+the timing decision on the divider's edge as planned, but a fresh reading of the changed plan
+found two faults that our runs then showed. The divider outputs sit about 0.23 V under VDD,
+and a standard PMOS diode needs about 1.1 V of Vsg at ss, 1.62 V, -40 C, so the pair's common
+source sat near 0.40 V with about 52 mV across the pair, and the tail carried 240 against
+280 uA (the reviewer's decks). And an 8/0.15 PMOS has about 9.4 mV of threshold sigma, three to
+five times the plan's budget for the mirror. The irr bench on the schematic gave 28.72 dB on the
+worst of 20 draws at ss_cold with a phase error sigma of 1.97 degrees; split stage by stage,
+most of it arose where the first inverter trips on the converter's slow falling edge near the
+tail node's level.
+
+We tried, with the lo bench over 12 draws at ss_cold on the schematic (sigma of
+``q_delay_deg``, the quad drives' quadrature; 12 draws leave about 20 % of noise on a sigma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter and first inverters
+     - Sigma of the quadrature (degree)
+   * - first cut: mirror 8/0.15, tail 300 uA, inverter 2 at 6 and 2 um
+     - 1.61
+   * - inverter 2 at 12 and 4 um
+     - 1.56
+   * - tail 450 uA, standard mirror
+     - 1.99
+   * - low-Vt mirror 16/0.35, tail 300 uA, inverter 2 at 6 and 2 um
+     - no figure: the bench's edge measures failed at ss_cold
+   * - low-Vt mirror 16/0.35, tail 450 uA, inverter 2 at 12 and 4 um
+     - 0.92
+   * - the same with tail 600 uA
+     - 0.85
+
+The low-Vt mirror at 16/0.35 keeps the pair in saturation and halves the mirror's offset.
+
+Converter output too slow at 400 uA
+-----------------------------------
+
+With the low-Vt mirror and a 400 uA tail, `make mismatch` on the drawn core gave 25.90 dB on
+draw 2 at tt (phase error 5.79 degrees) and a phase error of 2.06 degrees rms over the 30 tt
+draws it had measured when it was stopped, so the locked image_rejection row (20 draws at tt)
+would have failed; the first drawn core had given 32.27 dB there. Draw 11 (4.74 degrees) was
+rerun with its run folder's deck and every LO net saved. The divider's outputs were in
+quadrature within 0.03 degree, but the qp gate line's turn-on edge came about 10 degrees late:
+the converter added about 2.3 degrees, the first inverter about 2.2 degrees on the edge where the
+converter output falls, and the second inverter about 1.2 degrees. The same deck with the
+mismatch switched off inside lo_core alone put the gates within 0.1 degree of quadrature. The
+converter output falls at about 5 mV/ps where the first inverter trips (near 1 V), against
+8 mV/ps on its rising edge and 8 mV/ps on the divider's differential edge at tt, so the first
+inverter's few mV of trip-point offset became picoseconds.
+
+Trials, each over 20 irr draws at tt on the drawn core (phase error rms over the measured draws,
+worst draw), with the chain's supply current at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter and driver
+     - Phase error rms (degree)
+     - Worst draw (dB)
+     - Supply current (mA)
+   * - tail 400 uA (30 draws)
+     - 2.06
+     - 25.90
+     - 23.75
+   * - tail 600 uA
+     - 0.87
+     - 35.39
+     - 24.71
+   * - tail 600 uA, mirror 12/0.35, first inverter 16 and 6 um
+     - 1.07
+     - 32.51
+     -
+   * - tail 500 uA
+     - 1.05
+     - 34.99
+     - 24.25
+   * - tail 500 uA, xpd 16 um
+     - 1.52
+     - 30.39
+     - 23.89
+   * - tail 600 uA, xpd 16 um
+     - 1.15
+     - 33.86
+     - 24.35
+
+The runs at 60 ns of settling refused one or two draws each as not settled (see "Draws refused
+as not settled at 60 ns"); the last two ran at 100 ns and refused none. Each row's draws are
+drawn afresh for its netlist, so the rows are not paired draw by draw, and 20 draws leave about
+16 % of noise on an rms. A 600 uA tail takes the supply current too near 25 mA for the 20-draw
+row, and a smaller xpd slows the gate's fall and costs more phase than it saves current, so the
+tail is 500 uA (40/0.25 um) with xpd at 32 um.
+
+Draws refused as not settled at 60 ns
+-------------------------------------
+
+After the VLOW integrator's capacitor grew to 62 by 62 um (see "VLOW margin rode on a
+difference of two mirrors"), the irr post script refused draws at every corner as not
+settled: 2 of 20 at tt and 11 of 20 at ss_hot in the trial with a 600 uA tail. A refused ss_hot
+draw rerun from 20 ns over five IF periods showed VLOW at 0.790 V at 60 ns, 0.766 V at 80 ns,
+0.761 V at 100 ns and 0.760 V from 150 ns on, and the I/Q phase moving by 3.9 degrees between
+the first two periods but by 0.04 degree between the periods that start at 83 and 147 ns. The
+benches' settling time (tsettle in the stimulus file) is now 100 ns instead of 60 ns, and the
+lo bench starts its window there too. The transients take about a fifth longer.

@@ -28,7 +28,7 @@ lobuf   xa     nfet_01v8     10    0.15  1
 lobuf   xb     nfet_01v8     10    0.15  1
 lobuf   xla    pfet_01v8_lvt 16    0.35  1
 lobuf   xlb    pfet_01v8_lvt 16    0.35  1
-lobuf   xtail  nfet_01v8     32    0.25  1
+lobuf   xtail  nfet_01v8     40     0.25  1
 lobuf   xpark  pfet_01v8     0.5   0.15  1
 lobuf   xp2    pfet_01v8     12    0.15  1
 lobuf   xn2    nfet_01v8     4     0.15  1

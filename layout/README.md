@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 65.1 by 154.3 um (10038 um2). The
+LO buffer chains and both switching quads, and it measures 69.4 by 154.3 um (10705 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -74,11 +74,11 @@ capacitance to every other net) is:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 37.90 | gip | 59.60 |
-| in | 37.63 | gin | 59.38 |
-| qp | 37.68 | gqp | 59.60 |
-| qn | 37.96 | gqn | 59.38 |
-| ckp | 36.14 | ckn | 36.02 |
+| ip | 38.74 | gip | 59.58 |
+| in | 38.42 | gin | 59.36 |
+| qp | 38.50 | gqp | 59.58 |
+| qn | 38.79 | gqn | 59.36 |
+| ckp | 36.72 | ckn | 36.60 |
 
 Each divider output has 25.0 to 25.5 fF to ground, 2.5 fF to the other output of its latch
 and 1.1 to 1.4 fF to each output a quarter period away. Of each gate line's 59 fF, 24 fF is to
@@ -131,16 +131,17 @@ fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate
 
 | Corner | Quadrature error (deg) | Gate low (V) | VLOW (V) |
 |---|---|---|---|
-| tt | 0.061 | 0.68 | 0.80 |
-| ss_hot | 0.127 | 0.64 | 0.76 |
-| ff_cold | 0.017 | 0.80 | 0.93 |
-| ss_cold | 0.124 | 0.35 | 0.47 |
-| ff_hot | 0.055 | 0.73 | 0.83 |
+| tt | 0.040 | 0.68 | 0.80 |
+| ss_hot | 0.101 | 0.64 | 0.75 |
+| ff_cold | 0.011 | 0.80 | 0.93 |
+| ss_cold | 0.078 | 0.35 | 0.47 |
+| ff_hot | 0.036 | 0.72 | 0.83 |
 
 Every gate reaches below VLOW, so the 10 % reach rule holds with room at every corner. The
-worst, 0.127 degree at ss_hot, is about a quarter of the 0.5 degree limit and inside the 0.25
-degree aimed at. The buffers draw 8.40 mA at tt in this run (7.31 to 9.59 mA over the five
-corners), and each switch 0.37 to 0.54 mA.
+worst, 0.101 degree at ss_hot, is about a fifth of the 0.5 degree limit and inside the 0.25
+degree aimed at. The buffers draw 8.74 mA at tt in this run (7.59 to 10.04 mA over the five
+corners), and each switch 0.41 to 0.60 mA. The lo bench measures from 100 ns, when VLOW has
+settled.
 `make extracted` writes
 Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
 simulates; `make pex` compares the two on the lo bench (doc/pex.rst).
