@@ -635,3 +635,16 @@ draw rerun from 20 ns over five IF periods showed VLOW at 0.790 V at 60 ns, 0.76
 the first two periods but by 0.04 degree between the periods that start at 83 and 147 ns. The
 benches' settling time (tsettle in the stimulus file) is now 100 ns instead of 60 ns, and the
 lo bench starts its window there too. The transients take about a fifth longer.
+
+Quad gates left high at fs, 125 C
+---------------------------------
+
+With the first drawn core, the chain at fs, 1.62 V, 125 C with high R and C gave an IF common
+mode of 19 mV: the quad gates swung only between 1.12 and 1.82 V while VLOW sat at 0.88 V, and
+each switch carried 7 uA against about 0.6 mA. The driver NMOS pulls the gates down with only
+VDD less VLOW of drive, and at that corner the PMOS replica puts VLOW high while the NMOS is
+slow and hot. A driver NMOS twice as wide (192 um) did not help in an exploratory run of the
+schematic core (gate low 0.92 V, 49 uA a switch). A PMOS pull-down to VLOW beside it (xpd,
+32/0.15 um, gate on the stage before), whose Vsg is VLOW itself, took the gates to 0.76 V with
+0.31 mA a switch (Architecture, "Gate drive at the skew corners"). A 16 um xpd, tried to save
+supply current, cost image rejection at tt (see "Converter output too slow at 400 uA").

@@ -60,7 +60,7 @@ parameter is taken from it. The block runs are:
 | Run | What it simulates |
 |---|---|
 | lna | the LNA with the pin model, the match and both mixers as load: .op, .ac at 1575 MHz, an .ac sweep of the output impedance from 1175 to 1975 MHz, .noise, and five RF levels from -30 to -6 dBm in 50 ns transients |
-| mixer | bias, lo_bias, lo_core and both mixers, fed from a Thevenin source with the LNA's own output impedance at 1575 MHz: one IF period after 60 ns at 8 mV, 250 mV and 500 mV (differential peak at the mixer input), with ammeters in the cascode drains, the folding nodes and the IF outputs |
+| mixer | bias, lo_bias, lo_core and both mixers, fed from a Thevenin source with the LNA's own output impedance at 1575 MHz: one IF period after 100 ns (the benches' settling time) at 8 mV, 250 mV and 500 mV (differential peak at the mixer input), with ammeters in the cascode drains, the folding nodes and the IF outputs |
 | noise | both mixers with the schematic quad held in one state (one gate of each pair at VLOW, the other at VDD), .noise at 1575.42 MHz |
 
 The LNA's gain from half the source EMF e to its differential output is Gm |Z_L|. The power
@@ -178,7 +178,7 @@ finger as a device and a chain run on that netlist takes about six times as long
 runs the lo bench on both netlists into the page Extracted core (Design failures, "The
 extracted core slowed the transients sixfold"). The other runs outside CI are recorded on pages
 of their own: Crossings (`make crossings`) and Image rejection over mismatch, 100 draws at
-ss_hot and ss_cold (`make mismatch`).
+ss_hot and ss_cold, 50 at tt and 20 at fs_cold and sf_cold (`make mismatch`).
 
 ![Conversion gain over temperature and supply](doc/datasheet_gain.png)
 
@@ -199,7 +199,7 @@ whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everythin
 is on the pending list (signoff/pending).
 
 ```
-make typ                  # the whole chain at tt, with its results
+make typ                  # the whole chain at tt, once (no mismatch draws), with its results
 make test                 # Python tests, the layout, then signoff run on every configuration in signoff/
 ```
 
@@ -211,8 +211,8 @@ for the tools and runs `make test`. Longer runs are make targets:
 | make corners | chain, lna and bias at the five corners |
 | make model | the model bench at the five corners (block runs, the fitted model and one chain transient each) |
 | make datasheet | the model over temperature and supply at tt and the LNA and IF curves (make datasheet-runs), then doc/datasheet.rst and its plots from the last whole run (make datasheet-doc) |
-| make crossings | bias, lna and chain at six crossings outside the locked corners, into doc/crossings.rst |
-| make mismatch | irr with 20 draws at tt and 100 at ss_hot and ss_cold, into doc/mismatch.rst |
+| make crossings | bias, lna, chain and vlow, then lo on the drawn core, at six crossings outside the locked corners and at the four process skew corners (sf and fs at 1.62 V, -40 C with low R and C and at 125 C with high R and C), into doc/crossings.rst and doc/lo_crossings.rst |
+| make mismatch | irr with 50 draws at tt, 100 at ss_hot and ss_cold and 20 at fs_cold and sf_cold, into doc/mismatch.rst |
 | make layout | the drawn LO core, build/gds/lo_core.gds |
 | make layout-plot | doc/lo_core_layout.png from the GDS (needs the klayout module of $PYTHON_EXE) |
 | make extracted | Magic's netlist of the drawn core (signoff extract) and the merged one that signoff/purebandfront.toml simulates |
