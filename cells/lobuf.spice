@@ -10,10 +10,10 @@ xb o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xla dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, five copies of the IB_DIV reference density: 500 uA at tt. At 400 uA the converter
+* tail, six copies of the IB_DIV reference density: 600 uA at tt. At 400 uA the converter
 * output fell at about 5 mV/ps where the first inverter trips, and over 20 irr draws at tt the
-* phase error had a sigma of about 2 degrees; 500 uA halves it
-xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* phase error had a sigma of about 2 degrees; 600 uA halves it
+xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * enable: NB falls to VSS with EN low, and o1 parks at VDD, so OUT parks at VDD
 xpark o1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,15 +27,18 @@ xp3 o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 p
 xn3 o3 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * L 0.18, because EN low leaves xp4 off across the whole supply, and at L 0.15 it leaked
-* about 3 uA a chain at ff, 125 C
-xp4 o4 o3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.18 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about 3 uA a chain at ff, 125 C. Sized down with the driver it feeds (100 um of gate)
+xp4 o4 o3 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.18 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * quad gate driver: the NMOS returns to VLOW, so the gate swings from VDD down to VLOW.
 * Its gate drive is only VDD - VLOW, the switch's own Vsg (0.78 V at ff, 1.62 V, 125 C), so it
-* sits in a deep n-well with its body at VLOW and is three times the PMOS.
-xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xn5 OUT o4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* sits in a deep n-well with its body at VLOW and is four times the PMOS. The PMOS is small on
+* purpose: the gate then rises (switch off) more slowly than the other gate falls, so the two
+* switches of a pair overlap instead of leaving a gap, which carries more switch current and
+* gain at ss, -40 C, and the pull-up fights xpd for less of each period (supply current).
+xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xn5 OUT o4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * PMOS pull-down beside xn5, gate from the stage before: its Vsg is VLOW itself, largest where
 * the PMOS switch is fast and xn5 slow (fs, 125 C), where xn5 alone left the gates near 1 V
 xpd OUT o3 VLOW VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74

@@ -146,8 +146,8 @@ own converter, an NMOS pair DC-coupled to one divider pair with a PMOS mirror lo
 mirrored from NB, the latch tails' gate line, so its current follows IB_DIV. The gip converter
 takes ip on its output side and in on its diode side, and the gin converter the reverse, and
 the Q lines likewise. The two lines of a quad then switch on one differential edge with
-opposite signs. Three inverters tapered by about three follow, then the gate driver as before
-(32 um PMOS, 96 um NMOS in a deep n-well returning to VLOW). With four inversions after the
+opposite signs. Three inverters follow, then the gate driver (20 um PMOS, 80 um NMOS in a deep
+n-well returning to VLOW, and a 32 um PMOS pull-down to VLOW). With four inversions after the
 converter, a switch conducts while its divider output is high, as before.
 
 .. list-table::
@@ -167,18 +167,22 @@ converter, a switch conducts while its divider output is high, as before.
        ss, 1.62 V, -40 C) left the pair in triode; the low-Vt device at 16/0.35 also has half
        the offset of an 8/0.15 standard one
    * - tail xtail
-     - 40/0.25
-     - five times IB_DIV's reference density, 500 uA at tt; falls to zero with NB when EN is
+     - 48/0.25
+     - six times IB_DIV's reference density, 600 uA at tt; falls to zero with NB when EN is
        low. At 400 uA the irr bench's phase error over 20 draws at tt on the drawn core had a
        sigma of about 2 degrees (Design failures, "Converter output too slow at 400 uA")
    * - inverters 2, 3, 4
-     - 12 and 4, 12 and 12, 40 (L 0.18) and 16
-     - taper into the driver's 130 fF; the first trips above mid-supply, since the converter
+     - 12 and 4, 12 and 12, 32 (L 0.18) and 12
+     - taper into the driver's 100 um of gate; the first trips above mid-supply, since the converter
        output swings from its tail node (about 0.6 V) to VDD; the second has equal widths, so
        its strong NMOS pulls the next line low early against the mirror's slower release
    * - driver xp5, xn5, xpd
-     - 32, 96 (deep n-well), 32
-     - pull-up to VDD, and two pull-downs to VLOW, the PMOS one for the fast-PMOS corners
+     - 20, 80 (deep n-well), 32
+     - pull-up to VDD, and two pull-downs to VLOW, the PMOS one for the fast-PMOS corners. The
+       small pull-up lets a gate rise (switch off) more slowly than its partner falls, so the
+       switches of a pair overlap rather than leave a gap: more switch current and gain at
+       ss_cold, and less current through the pull-up while xpd pulls down (Design failures,
+       "Gain spread and supply current with the converters")
    * - park xpark
      - 0.5/0.15
      - holds the converter output at VDD with EN low, so every inverter is static and every
@@ -196,7 +200,7 @@ slope. Sigma budget of one gate line's timing at ss_cold:
      - 0.35 ps
    * - first inverter's trip point, about 5 mV, over the converter's falling edge, which
        the drawn core gives at about 5 mV/ps at 400 uA (not the 16 mV/ps first estimated)
-     - 1 ps at 400 uA, about 0.7 ps at 500 uA
+     - 1 ps at 400 uA, about 0.7 ps at 600 uA
    * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
      - 0.5 ps
    * - one line
@@ -211,7 +215,7 @@ make mismatch records it (Mismatch). With 0.1 dB of gain
 error, 0.7 degree gives about 35 dB on the worst of 100 draws. The lo_quadrature row of the
 drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has room.
 
-The converters draw 2.0 mA from IB_DIV at tt and the self-biased first stages' standing
+The converters draw 2.4 mA from IB_DIV at tt and the self-biased first stages' standing
 current goes. The buffers draw more than the 7.9 mA of the first drawn core (lo bench on the
 drawn core, see the LO core layout's README), and the chain at tt stays under 25 mA. No
 stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near 0.6 V

@@ -232,7 +232,7 @@ the failing case, its severity, what we did about it and the test or run that no
      - high
      - The timing decision is taken on the divider's differential edge (about 14 mV/ps at
        ss_cold): each gate line has a differential converter DC-coupled to its divider pair,
-       with a low-Vt PMOS mirror 16/0.35 and a 400 uA tail, then inverters that see full-swing
+       with a low-Vt PMOS mirror 16/0.35 and a 600 uA tail, then inverters that see full-swing
        edges only (Architecture, "LO conversion").
      - ``image_rejection_cold``; make mismatch (doc/mismatch.rst); MISMATCH_FIGURES
    * - R28
@@ -255,13 +255,14 @@ the failing case, its severity, what we did about it and the test or run that no
        the integrator's capacitor is 62 by 62 um (Design failures, "VLOW margin rode on a
        difference of two mirrors").
      - ``vlow_stability_draws`` and ``vlow_step_margin_draws``, 20 draws each at ss_hot and
-       ff_hot, 45 degrees or more on every draw; VLOW_FIGURES
+       ff_hot, 45 degrees or more on every draw; in the whole run on a fresh clone of the 500 uA core, at least
+       60.3 degrees idle (ff_hot, draw 6) and 60.6 from the step (ss_hot, draw 20)
    * - R34
      - The converter's mismatch was three to five times its budget: an 8/0.15 PFET mirror has
        about 9.4 mV of Vt sigma, and the reviewer's decks gave a gate line's timing sigma of
        2.4 degrees at ss_cold, 1.5 at ss_hot and 1.3 at tt.
      - high
-     - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 400 uA; the
+     - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 600 uA; the
        budget in Architecture, "LO conversion", is at the final sizes.
      - make mismatch (phase error sigma at five corners)
    * - R35
@@ -307,5 +308,6 @@ the failing case, its severity, what we did about it and the test or run that no
    * - R41
      - Mismatch at the skew corners is run at the cold ends only.
      - low
-     - SKEW_FIX
+     - Not run: the hot skew corners have no mismatch draws yet; make crossings runs them
+       without draws.
      - make mismatch (fs_cold, sf_cold)

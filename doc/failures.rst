@@ -622,7 +622,8 @@ as not settled at 60 ns"); the last two ran at 100 ns and refused none. Each row
 drawn afresh for its netlist, so the rows are not paired draw by draw, and 20 draws leave about
 16 % of noise on an rms. A 600 uA tail takes the supply current too near 25 mA for the 20-draw
 row, and a smaller xpd slows the gate's fall and costs more phase than it saves current, so the
-tail is 500 uA (40/0.25 um) with xpd at 32 um.
+tail went to 500 uA (40/0.25 um) with xpd at 32 um, and then to 600 uA (see "Gain spread and
+supply current with the converters").
 
 Draws refused as not settled at 60 ns
 -------------------------------------
@@ -648,3 +649,99 @@ schematic core (gate low 0.92 V, 49 uA a switch). A PMOS pull-down to VLOW besid
 32/0.15 um, gate on the stage before), whose Vsg is VLOW itself, took the gates to 0.76 V with
 0.31 mA a switch (Architecture, "Gate drive at the skew corners"). A 16 um xpd, tried to save
 supply current, cost image rejection at tt (see "Converter output too slow at 400 uA").
+
+Gain spread and supply current with the converters
+--------------------------------------------------
+
+The whole run on a fresh clone with a 500 uA converter tail (driver 32 um PMOS, 96 um NMOS,
+fourth inverter 40 and 16 um) missed two rows that the first drawn core had met: the 20 supply
+current draws at tt reached 25.35 mA against 25 mA (24.25 mA typical), and the gain spread
+over the five corners was 4.03 dB against 4 dB (27.52 dB at ss_cold, 31.55 dB at ff_cold). The
+mixer's share had fallen by 0.33 dB at ss_cold against the first core: the gates' low time was
+only about 0.40 of the period, so the two switches of a pair left a gap at each crossing, carried
+less current (IF common mode 0.52 V at ss_cold against 0.61 V) and took less of the RF current
+from the folding node. Trials, with the chain at tt, ss_cold and ff_cold and 20 irr draws at tt
+on the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the 500 uA core
+     - Supply at tt (mA)
+     - Spread (dB)
+     - Phase error rms (degree)
+     - Worst irr draw (dB)
+   * - none
+     - 24.25
+     - 4.03
+     - 1.05
+     - 34.99
+   * - driver PMOS 24 um
+     - 24.14
+     - 3.96
+     - 1.17
+     - 33.72
+   * - driver PMOS 16 um
+     - 24.08
+     - 3.87
+     - 1.22
+     - 33.27
+   * - driver PMOS 16 um, LNA reference 398 uA
+     - 23.80
+     - 3.97
+     - 1.22
+     - 33.27
+   * - driver PMOS 16 um, driver NMOS 80 um
+     - 23.61
+     - 3.89
+     - 1.30
+     - 30.03
+   * - the same, fourth inverter 32 and 12 um
+     - 23.29
+     - 3.97
+     - 1.19
+     - 32.73
+   * - the same, converter tail 550 uA
+     - 23.52
+     - 3.93
+     - 1.04
+     - 35.86
+
+A smaller pull-up lets each gate rise more slowly than its partner falls, so the switches
+overlap, and it also fights xpd for less of each period. A lower LNA current cut the supply
+but cost more gain at ss_cold than at ff_cold. The last row's core then failed
+``signoff run signoff/lo_core.toml``: with a 16 um pull-up the gates rose only to 1.52 V at
+ss_hot and 1.45 V at ss_cold, short of 90 % of their swing, so the lo bench found no gate edge.
+A 20 um pull-up reached 1.56 and 1.52 V against marks of 1.53 and 1.51 V, with 23.56 mA at tt
+and a spread of 3.99 dB (27.61 to 31.60 dB); 24 um gave 4.04 dB, and the 20 um core with its
+first inverter's NMOS at L 0.25 um (a higher trip point) left the ss_hot gates 1 mV short.
+That 20 um core then gave 29.61 dB on draw 8 of the 20 irr draws at ss_hot, so the locked
+image rejection row failed there (phase error rms 1.46 to 1.49 degrees at tt, ss_hot and
+ss_cold). Two last trials, each with the chain at tt, ss_cold and ff_cold, the lo bench at
+ss_hot and ss_cold and 20 irr draws at tt, ss_hot and ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the 20 um core
+     - Supply at tt (mA)
+     - Spread (dB)
+     - Gate high at ss_cold (V, mark 1.505)
+     - Worst irr draw at tt, ss_hot, ss_cold (dB)
+   * - tail 600 uA
+     - 23.78
+     - 3.94
+     - 1.513
+     - 32.05, 34.47, 31.85
+   * - tail 600 uA, pull-up 22 um, first inverter's NMOS at L 0.2 um
+     - 23.89
+     - 3.96
+     - 1.531
+     - 32.97, 31.44, 34.27
+
+The core is built as the first of these: converter tail 600 uA (48/0.25 um), fourth inverter
+32 (L 0.18) and 12 um, driver PMOS 20 um and NMOS 80 um. Its phase error rms over the 20 draws
+was 0.88 degree at ss_hot and 0.97 at ss_cold. The spread holds by 0.06 dB, the supply current
+by about 1.2 mA at tt before mismatch, and the gates' high level by 8 mV at ss_cold: all thin.
+Each netlist draws its mismatch afresh, so these worst draws move with any resize; the rms is
+the better guide.
