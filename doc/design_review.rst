@@ -234,7 +234,10 @@ the failing case, its severity, what we did about it and the test or run that no
        ss_cold): each gate line has a differential converter DC-coupled to its divider pair,
        with a low-Vt PMOS mirror 16/0.35 and a 600 uA tail, then inverters that see full-swing
        edges only (Architecture, "LO conversion").
-     - ``image_rejection_cold``; make mismatch (doc/mismatch.rst); MISMATCH_FIGURES
+     - ``image_rejection`` and ``image_rejection_cold``: in the whole run of commit d86929d
+       the worst of 20 draws gave 32.05 dB at tt, 34.47 dB at ss_hot and 31.85 dB at ss_cold.
+       make mismatch (100 draws) was not rerun on this core; doc/mismatch.rst still holds the
+       first drawn core's run
    * - R28
      - At fs, 1.62 V, 125 C with high passives the drawn core left the quads off: the gates
        swung only between 1.14 and 1.82 V against a VLOW of 0.88 V, and the chain's IF common
@@ -264,14 +267,16 @@ the failing case, its severity, what we did about it and the test or run that no
      - high
      - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 600 uA; the
        budget in Architecture, "LO conversion", is at the final sizes.
-     - make mismatch (phase error sigma at five corners)
+     - irr draws at tt, ss_hot and ss_cold (Design failures, "Gain spread and supply current
+       with the converters": phase error rms 0.88 and 0.97 degree at ss_hot and ss_cold);
+       make mismatch not rerun on this core
    * - R35
      - With a standard PMOS diode at about 1.1 V of Vsg at ss, 1.62 V, -40 C, the converter's
        pair sits in triode: common source 0.40 V, 52 mV across the pair, tail 240 against
        280 uA.
      - high
      - The low-Vt mirror (R34) lifts the diode's drain, so the pair keeps its saturation.
-     - lo bench at ss_cold (``signoff run signoff/lo_core.toml``); make mismatch at ss_cold
+     - lo bench at ss_cold (``signoff run signoff/lo_core.toml``); ``image_rejection_cold``
    * - R36
      - At fs, 125 C the reviewer's isolated driver decks gave the switches 0.30 to 0.79 mA
        against about 0.6 mA, depending on the pull-down, and the drivers dump 2.0 to 2.4 mA

@@ -620,10 +620,11 @@ worst draw), with the chain's supply current at tt:
 The runs at 60 ns of settling refused one or two draws each as not settled (see "Draws refused
 as not settled at 60 ns"); the last two ran at 100 ns and refused none. Each row's draws are
 drawn afresh for its netlist, so the rows are not paired draw by draw, and 20 draws leave about
-16 % of noise on an rms. A 600 uA tail takes the supply current too near 25 mA for the 20-draw
-row, and a smaller xpd slows the gate's fall and costs more phase than it saves current, so the
-tail went to 500 uA (40/0.25 um) with xpd at 32 um, and then to 600 uA (see "Gain spread and
-supply current with the converters").
+16 % of noise on an rms. With the 32 um driver PMOS and 96 um NMOS a 600 uA tail takes the
+supply current too near 25 mA for the 20-draw row, and a smaller xpd slows the gate's fall and
+costs more phase than it saves current, so the tail went to 500 uA (40/0.25 um) with xpd at
+32 um, and to 600 uA once the driver was made smaller (see "Gain spread and supply current
+with the converters").
 
 Draws refused as not settled at 60 ns
 -------------------------------------

@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 69.4 by 154.3 um (10705 um2). The
+LO buffer chains and both switching quads, and it measures 73.7 by 150.8 um (11113 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -74,15 +74,15 @@ capacitance to every other net) is:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| ip | 38.74 | gip | 59.58 |
-| in | 38.42 | gin | 59.36 |
-| qp | 38.50 | gqp | 59.58 |
-| qn | 38.79 | gqn | 59.36 |
-| ckp | 36.72 | ckn | 36.60 |
+| ip | 39.61 | gip | 54.06 |
+| in | 39.28 | gin | 53.83 |
+| qp | 39.37 | gqp | 54.06 |
+| qn | 39.66 | gqn | 53.83 |
+| ckp | 37.29 | ckn | 37.17 |
 
-Each divider output has 25.0 to 25.5 fF to ground, 2.5 fF to the other output of its latch
-and 1.1 to 1.4 fF to each output a quarter period away. Of each gate line's 59 fF, 24 fF is to
-VLOW and 19 fF to VDD. Why the outputs and clock lines are shielded this way is in the design
+Each divider output has about 26.7 fF to ground, 2.4 fF to the other output of its latch
+and about 1.2 fF to the output a quarter period away (ip shown). Of each gate line's 54 fF,
+21 fF is to VLOW and 17 fF to VDD. Why the outputs and clock lines are shielded this way is in the design
 failures page ("Quadrature of the drawn core").
 
 ## Ports
@@ -126,21 +126,23 @@ than lvtn.2 allows.
 
 `signoff run signoff/lo_core.toml` checks the drawing: DRC in the KLayout deck and in Magic's
 full rules, LVS against cells/lo_core.spice, and the lo bench at the five corners on Magic's
-own netlist. On the drawing described here it gave no DRC error, an LVS match, the planted
+own netlist. On the drawing described here (run in the CI run of commit d86929d) it gave no DRC error, an LVS match, the planted
 fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate low levels:
 
 | Corner | Quadrature error (deg) | Gate low (V) | VLOW (V) |
 |---|---|---|---|
-| tt | 0.040 | 0.68 | 0.80 |
-| ss_hot | 0.101 | 0.64 | 0.75 |
-| ff_cold | 0.011 | 0.80 | 0.93 |
-| ss_cold | 0.078 | 0.35 | 0.47 |
-| ff_hot | 0.036 | 0.72 | 0.83 |
+| tt | 0.001 | 0.69 | 0.80 |
+| ss_hot | 0.047 | 0.65 | 0.75 |
+| ff_cold | 0.020 | 0.81 | 0.93 |
+| ss_cold | 0.024 | 0.36 | 0.47 |
+| ff_hot | 0.015 | 0.73 | 0.83 |
 
 Every gate reaches below VLOW, so the 10 % reach rule holds with room at every corner. The
-worst, 0.101 degree at ss_hot, is about a fifth of the 0.5 degree limit and inside the 0.25
-degree aimed at. The buffers draw 8.74 mA at tt in this run (7.59 to 10.04 mA over the five
-corners), and each switch 0.41 to 0.60 mA. The lo bench measures from 100 ns, when VLOW has
+worst, 0.047 degree at ss_hot, is about a tenth of the 0.5 degree limit and inside the 0.25
+degree aimed at. The buffers draw 8.10 mA at tt in this run (6.91 to 9.43 mA over the five
+corners), and each switch 0.44 to 0.66 mA. The small driver pull-up leaves the gates' high
+level close to the bench's 90 % edge mark at the slow corners: 1.556 V at ss_hot and 1.513 V
+at ss_cold, 23 and 8 mV above it. The lo bench measures from 100 ns, when VLOW has
 settled.
 `make extracted` writes
 Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
