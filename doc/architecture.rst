@@ -412,13 +412,13 @@ schematics, lo and chain with lo_core from its drawing (the merged extracted net
      - 4.1 mA (bias bench, four copies)
    * - quad switches' DC, four folding nodes
      - 2.0 mA
-     - 2.4 mA (lo bench, 0.60 mA a switch)
+     - 2.1 mA (lo bench on the drawn core, 0.52 mA a switch)
    * - divider
      - 2.2 mA
      - 1.7 mA (lo bench)
-   * - LO buffers, four converters at 0.3 mA and their tapers
+   * - LO buffers, four converters at 0.6 mA and their tapers
      - 8.0 mA
-     - 8.0 mA before the converters (lo bench; 7.0 mA on the schematic)
+     - 8.1 mA (lo bench on the drawn core, CI run of commit d86929d)
    * - lo_bias: VLOW loop, standing current, clock bias
      - 1.0 mA
      - 1.0 mA (lo bench)
@@ -427,7 +427,7 @@ schematics, lo and chain with lo_core from its drawing (the merged extracted net
      - 1.8 mA (the chain total less the rest)
    * - total
      - 21.5 mA against 25 mA
-     - 23.9 mA (chain bench)
+     - 23.8 mA (chain bench, CI run of commit d86929d; 24.9 mA on the worst of 20 draws)
 
 Gain spread over the five corners, highest less lowest, 3.3 dB planned against 4 dB: the bias
 error on the LNA and the mixer together 0.8 dB (they move the same way at the same corner), the

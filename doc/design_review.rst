@@ -248,7 +248,10 @@ the failing case, its severity, what we did about it and the test or run that no
        (xpd, 32/0.15 um, gate on the stage before) has VLOW itself as Vsg (Architecture, "Gate
        drive at the skew corners").
      - make crossings (doc/crossings.rst, doc/lo_crossings.rst): chain and lo at sf and fs at
-       both temperature ends; CROSSING_FIGURES
+       both temperature ends. On the final core (make crossings, commit 97295ca) the chain gave
+       29.00, 28.55, 28.96 and 28.36 dB at sf_cold, sf_hot, fs_cold and fs_hot with IF common
+       modes of 0.46 to 0.60 V, all settled; the lo bench at fs_hot took the gates to 0.78 V
+       against a VLOW of 0.87 V with 0.41 mA a switch
    * - R29
      - The VLOW loop's proportional diode carried the difference of two mirrors (2.2 IB_DIV
        less twice the replica's current, about 20 uA with a sigma of 6 to 7 uA), so at -2
@@ -309,7 +312,7 @@ the failing case, its severity, what we did about it and the test or run that no
      - The plan gave the phase error's limit three ways (0.7, 0.9 and 1.0 degree).
      - low
      - One figure: a sigma of 1 degree or less, 0.7 degree aimed.
-     - make mismatch
+     - make mismatch (not rerun on the final core)
    * - R41
      - Mismatch at the skew corners is run at the cold ends only.
      - low

@@ -746,3 +746,18 @@ was 0.88 degree at ss_hot and 0.97 at ss_cold. The spread holds by 0.06 dB, the 
 by about 1.2 mA at tt before mismatch, and the gates' high level by 8 mV at ss_cold: all thin.
 Each netlist draws its mismatch afresh, so these worst draws move with any resize; the rms is
 the better guide.
+
+Quad gates short of their high level at the crossings
+-----------------------------------------------------
+
+`make crossings` on the final core (commit 97295ca) ran the lo bench at ten crossings. At
+ss_cold_low_rc, ss_hot_low_rc and sf_cold the quad gates rose only to 1.459, 1.528 and 1.488 V,
+43, 1 and 13 mV under 90 % of their swing from VLOW to VDD, so the bench's edge measures found
+nothing and the page could not be written (doc/lo_crossings.rst still holds the run of commit
+3f045d6). The I/Q delay from the crossings was 89.96 to 90.01 degrees there, and the chain at
+the skew corners gave 28.36 dB or more with IF common modes of 0.46 to 0.60 V. The cause is the
+20 um driver pull-up chosen for the gain spread and supply current (see "Gain spread and supply
+current with the converters"): the gate rises slowly, so it turns the switch off later than its
+partner turns on. A stronger pull-up raises the supply current and the spread again, so the
+case stays open in the pending list (lo_gate_high_crossings) until the spread has room from the
+LNA side.
