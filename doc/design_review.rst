@@ -236,8 +236,9 @@ the failing case, its severity, what we did about it and the test or run that no
        edges only (Architecture, "LO conversion").
      - ``image_rejection`` and ``image_rejection_cold``: in the whole run of commit d86929d
        the worst of 20 draws gave 32.05 dB at tt, 34.47 dB at ss_hot and 31.85 dB at ss_cold.
-       make mismatch (100 draws) was not rerun on this core; doc/mismatch.rst still holds the
-       first drawn core's run
+       make mismatch on the final core (commit 0dc1382): worst 32.05 dB of 50 at tt, 31.25
+       of 100 at ss_hot, 29.24 of 100 at ss_cold (missed), 35.19 and 33.79 of 20 at fs_cold
+       and sf_cold, none refused; phase error sigma 0.68 to 1.13 degrees
    * - R28
      - At fs, 1.62 V, 125 C with high passives the drawn core left the quads off: the gates
        swung only between 1.14 and 1.82 V against a VLOW of 0.88 V, and the chain's IF common
@@ -271,8 +272,8 @@ the failing case, its severity, what we did about it and the test or run that no
      - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 600 uA; the
        budget in Architecture, "LO conversion", is at the final sizes.
      - irr draws at tt, ss_hot and ss_cold (Design failures, "Gain spread and supply current
-       with the converters": phase error rms 0.88 and 0.97 degree at ss_hot and ss_cold);
-       make mismatch not rerun on this core
+       with the converters"); make mismatch: phase error sigma 1.00, 1.05 and 1.13 degrees at
+       tt, ss_hot and ss_cold, 0.68 and 0.98 at fs_cold and sf_cold
    * - R35
      - With a standard PMOS diode at about 1.1 V of Vsg at ss, 1.62 V, -40 C, the converter's
        pair sits in triode: common source 0.40 V, 52 mV across the pair, tail 240 against
@@ -312,7 +313,8 @@ the failing case, its severity, what we did about it and the test or run that no
      - The plan gave the phase error's limit three ways (0.7, 0.9 and 1.0 degree).
      - low
      - One figure: a sigma of 1 degree or less, 0.7 degree aimed.
-     - make mismatch (not rerun on the final core)
+     - make mismatch (1 degree met at tt, fs_cold and sf_cold; 1.05 at ss_hot and 1.13 at
+       ss_cold missed)
    * - R41
      - Mismatch at the skew corners is run at the cold ends only.
      - low

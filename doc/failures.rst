@@ -761,3 +761,16 @@ current with the converters"): the gate rises slowly, so it turns the switch off
 partner turns on. A stronger pull-up raises the supply current and the spread again, so the
 case stays open in the pending list (lo_gate_high_crossings) until the spread has room from the
 LNA side.
+
+Image rejection over 100 draws with the converters
+--------------------------------------------------
+
+`make mismatch` on the final core (commit 0dc1382) gave a worst draw of 32.05 dB of 50 at tt,
+31.25 dB of 100 at ss_hot, 29.24 dB of 100 at ss_cold (draw 71), 35.19 and 33.79 dB of 20 at
+fs_cold and sf_cold, with no draw refused. The phase error sigma was 1.00, 1.05 and 1.13 degrees
+at tt, ss_hot and ss_cold and 0.68 and 0.98 degree at the skew corners, against 1.39, 1.19 and
+3.49 degrees for the first drawn core. The worst of 100 at ss_cold still misses 30 dB, and the
+sigma misses 1 degree at ss_hot and ss_cold. Recorded attempts on the converters are in
+"Converter pair in triode and mirror mismatch at ss_cold", "Converter output too slow at
+400 uA" and "Gain spread and supply current with the converters"; the first inverter's
+trip-point offset on the converter's slow falling edge is the largest remaining term.
