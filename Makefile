@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ tables lna-sweep corners model crossings mismatch readme datasheet datasheet-runs datasheet-doc test signoff layout extracted layout-plot pex clean
+.PHONY: typ tables lna-sweep corners model crossings mismatch shares readme datasheet datasheet-runs datasheet-doc test signoff layout extracted layout-plot pex clean
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -60,6 +60,11 @@ mismatch: $(PYTHON) extracted
 	$(PYTHON) -m purebandfront.mismatch build/mismatch/tt build/mismatch/slow build/mismatch/skew \
 	  doc/mismatch.rst || exit 1; \
 	exit $$status
+
+# each block's share of the phase and gain errors: draws 1 to 20 of make mismatch at ss_cold,
+# run again with one group's MOSFET mismatch off at a time (220 irr runs)
+shares: $(PYTHON)
+	$(PYTHON) -m purebandfront.shares build/mismatch/slow ss_cold 1 20 doc/shares.rst
 
 # README results table from the last whole run
 readme: $(PYTHON)

@@ -10,10 +10,13 @@ xb o1 INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xla dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, six copies of the IB_DIV reference density: 600 uA at tt. At 400 uA the converter
-* output fell at about 5 mV/ps where the first inverter trips, and over 20 irr draws at tt the
-* phase error had a sigma of about 2 degrees; 600 uA halves it
-xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.25 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* tail, 72/1 in six 12 um fingers: about 470 uA at tt from the IB_DIV reference (8/0.25).
+* The converter's delay goes as its tail current, and with the 48/0.25 tail of the first cut
+* the four tails' mismatch was the largest term of the I/Q phase error (0.78 of 1.18 degrees
+* rms over 21 irr draws at ss_cold). Six times the area and a lower gm/ID cut that share about
+* threefold. At L 1 against the reference's 0.25 the copy gives 6 % more at -40 C and 11 % less
+* at 125 C than at 27 C.
+xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * enable: NB falls to VSS with EN low, and o1 parks at VDD, so OUT parks at VDD
 xpark o1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

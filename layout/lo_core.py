@@ -23,12 +23,12 @@ latch   xhp    nfet_01v8     12    0.15  1
 latch   xhn    nfet_01v8     12    0.15  1
 latch   xckp   nfet_01v8     16    0.15  2
 latch   xckn   nfet_01v8     16    0.15  2
-latch   xtail  nfet_01v8     80    0.25  8
+latch   xtail  nfet_01v8     100   0.5   10
 lobuf   xa     nfet_01v8     10    0.15  1
 lobuf   xb     nfet_01v8     10    0.15  1
 lobuf   xla    pfet_01v8_lvt 16    0.35  1
 lobuf   xlb    pfet_01v8_lvt 16    0.35  1
-lobuf   xtail  nfet_01v8     48     0.25  1
+lobuf   xtail  nfet_01v8     72    1     6
 lobuf   xpark  pfet_01v8     0.5   0.15  1
 lobuf   xp2    pfet_01v8     12    0.15  1
 lobuf   xn2    nfet_01v8     4     0.15  1
@@ -343,8 +343,9 @@ PARK_DROP = 1.0
 
 
 # xpd keeps the finger width of its netlist: with 4 um fingers the drawn chain left the quad
-# gates above VLOW at ss, 125 C.
-NETLIST_FINGER = {"xpd"}
+# gates above VLOW at ss, 125 C. The tail keeps its 12 um fingers, since 18 fingers of 4 um at
+# L 1 would make its row three times the column's width.
+NETLIST_FINGER = {"xpd", "xtail"}
 
 
 def buffer_finger(name):
