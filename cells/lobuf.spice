@@ -40,7 +40,7 @@ xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 p
 * purpose: the gate then rises (switch off) more slowly than the other gate falls, so the two
 * switches of a pair overlap instead of leaving a gap, which carries more switch current and
 * gain at ss, -40 C, and the pull-up fights xpd for less of each period (supply current).
-xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xn5 OUT o4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * PMOS pull-down beside xn5, gate from the stage before: its Vsg is VLOW itself, largest where
 * the PMOS switch is fast and xn5 slow (fs, 125 C), where xn5 alone left the gates near 1 V

@@ -36,7 +36,7 @@ lobuf   xp3    pfet_01v8     12    0.15  1
 lobuf   xn3    nfet_01v8     12    0.15  1
 lobuf   xp4    pfet_01v8     32     0.18  1
 lobuf   xn4    nfet_01v8     12     0.15  1
-lobuf   xp5    pfet_01v8     20    0.15  4
+lobuf   xp5    pfet_01v8     24    0.15  4
 lobuf   xn5    nfet_01v8     80    0.15  8
 lobuf   xpd    pfet_01v8     32    0.15  4
 quad    xpp    pfet_01v8     100   0.18  10
