@@ -11,7 +11,7 @@ xla dg dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.
 xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * tail, 72/1 in six 12 um fingers: about 470 uA at tt from the IB_DIV reference (8/0.25).
-* The converter's delay goes as its tail current, and with the 48/0.25 tail of the first cut
+* The converter's delay goes as its tail current, and with a 48/0.25 tail
 * the four tails' mismatch was the largest term of the I/Q phase error (0.78 of 1.18 degrees
 * rms over 21 irr draws at ss_cold). Six times the area and a lower gm/ID cut that share about
 * threefold. At L 1 against the reference's 0.25 the copy gives 6 % more at -40 C and 11 % less
@@ -36,10 +36,12 @@ xn4 o4 o3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 p
 
 * quad gate driver: the NMOS returns to VLOW, so the gate swings from VDD down to VLOW.
 * Its gate drive is only VDD - VLOW, the switch's own Vsg (0.78 V at ff, 1.62 V, 125 C), so it
-* sits in a deep n-well with its body at VLOW and is four times the PMOS. The PMOS is small on
-* purpose: the gate then rises (switch off) more slowly than the other gate falls, so the two
-* switches of a pair overlap instead of leaving a gap, which carries more switch current and
-* gain at ss, -40 C, and the pull-up fights xpd for less of each period (supply current).
+* sits in a deep n-well with its body at VLOW and is more than three times the PMOS. The PMOS
+* is small on purpose: the gate then rises (switch off) more slowly than the other gate falls,
+* so the two switches of a pair overlap instead of leaving a gap, which carries more switch
+* current and gain at ss, -40 C, and the pull-up fights xpd for less of each period (supply
+* current). At 20 um the gates' high level stood 0 to 8 mV over 90 % of their swing from VLOW
+* to VDD at ss, -40 C and under it at three crossings; 24 um leaves 31 mV or more (lo bench).
 xp5 OUT o4 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xn5 OUT o4 VLOW VLOW sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * PMOS pull-down beside xn5, gate from the stage before: its Vsg is VLOW itself, largest where

@@ -48,7 +48,7 @@ replica is the next step if the spread needs it.
 own poly, held there by a one-transistor amplifier and a PMOS mirror, so the stack holds a
 single Vgs and works at 1.62 V and -40 C. The threshold falls by about 1 mV/K while the
 overdrive rises with temperature, so Vgs moves much less than either. IB_DIV times the latch
-load, the divider's swing, stays within 0.33 to 0.47 V over the corners and skew corners (not
+load, the divider's swing, stays within 0.35 to 0.59 V over the corners and skew corners (not
 within 12 % of tt, as an earlier reading had it), and IB_DIV within 0.80 to 1.30 times its
 100 uA design. This current feeds the divider tails, the clock bias, the VLOW
 replica and the standing current into VLOW. The switch current then also goes as V/R, so the
@@ -146,7 +146,7 @@ own converter, an NMOS pair DC-coupled to one divider pair with a PMOS mirror lo
 mirrored from NB, the latch tails' gate line, so its current follows IB_DIV. The gip converter
 takes ip on its output side and in on its diode side, and the gin converter the reverse, and
 the Q lines likewise. The two lines of a quad then switch on one differential edge with
-opposite signs. Three inverters follow, then the gate driver (20 um PMOS, 80 um NMOS in a deep
+opposite signs. Three inverters follow, then the gate driver (24 um PMOS, 80 um NMOS in a deep
 n-well returning to VLOW, and a 32 um PMOS pull-down to VLOW). With four inversions after the
 converter, a switch conducts while its divider output is high, as before.
 
@@ -167,22 +167,25 @@ converter, a switch conducts while its divider output is high, as before.
        ss, 1.62 V, -40 C) left the pair in triode; the low-Vt device at 16/0.35 also has half
        the offset of an 8/0.15 standard one
    * - tail xtail
-     - 48/0.25
-     - six times IB_DIV's reference density, 600 uA at tt; falls to zero with NB when EN is
-       low. At 400 uA the irr bench's phase error over 20 draws at tt on the drawn core had a
-       sigma of about 2 degrees (Design failures, "Converter output too slow at 400 uA")
+     - 72/1, six 12 um fingers
+     - about 470 uA at tt from IB_DIV's reference (8/0.25), 6 % more at -40 C and 11 % less at
+       125 C; falls to zero with NB when EN is low. The converter's delay goes as its tail
+       current, so the tails' mismatch is phase error: at 48/0.25 it was the largest share,
+       0.78 of 1.18 degrees rms at ss_cold (Design failures, "Converter and latch tails'
+       mismatch as I/Q phase error")
    * - inverters 2, 3, 4
      - 12 and 4, 12 and 12, 32 (L 0.18) and 12
      - taper into the driver's 100 um of gate; the first trips above mid-supply, since the converter
        output swings from its tail node (about 0.6 V) to VDD; the second has equal widths, so
        its strong NMOS pulls the next line low early against the mirror's slower release
    * - driver xp5, xn5, xpd
-     - 20, 80 (deep n-well), 32
+     - 24, 80 (deep n-well), 32
      - pull-up to VDD, and two pull-downs to VLOW, the PMOS one for the fast-PMOS corners. The
        small pull-up lets a gate rise (switch off) more slowly than its partner falls, so the
        switches of a pair overlap rather than leave a gap: more switch current and gain at
        ss_cold, and less current through the pull-up while xpd pulls down (Design failures,
-       "Gain spread and supply current with the converters")
+       "Gain spread and supply current with the converters"). At 20 um the gates' high level
+       fell short of 90 % of its swing at three crossings
    * - park xpark
      - 0.5/0.15
      - holds the converter output at VDD with EN low, so every inverter is static and every
@@ -203,19 +206,24 @@ slope. Sigma budget of one gate line's timing at ss_cold:
      - 1 ps at 400 uA, about 0.7 ps at 600 uA
    * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
      - 0.5 ps
+   * - converter tail's current mismatch, about 1 % of its delay
+     - first left out; 0.5 ps at 72/1
+   * - latch tails, the same for the divider's two halves
+     - first left out; about 0.3 ps at 100/0.5
    * - one line
-     - about 1 ps, 0.6 degree
+     - about 1.1 ps, 0.6 degree
 
 A quad's differential drive crosses at the mean of its two lines, so the I drive's timing
-has about 0.7 times one line's sigma and the phase error between I and Q about one line's:
-about 0.6 degree by hand. The irr bench measures more: at tt on the drawn core the
-divider's edge is 8 mV/ps, not 14, and the converter's falling edge 5 to 7 mV/ps at 400 uA.
-The limit of the phase error sigma is 1 degree at every corner with a goal of 0.7 degree;
+has about 0.7 times one line's sigma and the phase error between I and Q about one line's.
+The irr bench measured more, and running the draws again with one group's mismatch off at a
+time (make shares) showed the two tails' terms, which the first budget had left out: with
+48/0.25 converter tails and 80/0.25 latch tails they were 0.78 and about 0.4 of 1.18 degrees
+rms at ss_cold. The limit of the phase error sigma is 1 degree at every corner with a goal of 0.7 degree;
 make mismatch records it (Mismatch). With 0.1 dB of gain
 error, 0.7 degree gives about 35 dB on the worst of 100 draws. The lo_quadrature row of the
 drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has room.
 
-The converters draw 2.4 mA from IB_DIV at tt and the self-biased first stages' standing
+The converters draw 1.9 mA from IB_DIV at tt and the self-biased first stages' standing
 current goes. The buffers draw more than the 7.9 mA of the first drawn core (lo bench on the
 drawn core, see the LO core layout's README), and the chain at tt stays under 25 mA. No
 stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near 0.6 V
@@ -245,8 +253,9 @@ skew corners are judged by the chain's gain and IF common mode, and the lo bench
 switch's current (``iswitch_ma``); the chain must settle at fs and sf at both temperature
 ends.
 
-The divider's swing is set by IB_DIV times the latch load, which the V/R law holds (0.33 to
-0.47 V over the corners and skew corners), and the latches divide at ss_cold with IB_DIV at
+The divider's swing is set by IB_DIV times the latch load, which the V/R law holds (0.35 to
+0.59 V over the corners and skew corners with the latch tails at L 0.5, lo bench and make
+crossings on commit 5909cc2), and the latches divide at ss_cold with IB_DIV at
 70 uA, 30 % below its design value.
 
 VLOW loop

@@ -232,13 +232,16 @@ the failing case, its severity, what we did about it and the test or run that no
      - high
      - The timing decision is taken on the divider's differential edge (about 14 mV/ps at
        ss_cold): each gate line has a differential converter DC-coupled to its divider pair,
-       with a low-Vt PMOS mirror 16/0.35 and a 600 uA tail, then inverters that see full-swing
-       edges only (Architecture, "LO conversion").
+       with a low-Vt PMOS mirror 16/0.35 and a 72/1 tail (about 470 uA), then inverters that
+       see full-swing edges only (Architecture, "LO conversion").
      - ``image_rejection`` and ``image_rejection_cold``: in the whole run of commit d86929d
        the worst of 20 draws gave 32.05 dB at tt, 34.47 dB at ss_hot and 31.85 dB at ss_cold.
-       make mismatch on the final core (commit 0dc1382): worst 32.05 dB of 50 at tt, 31.25
-       of 100 at ss_hot, 29.24 of 100 at ss_cold (missed), 35.19 and 33.79 of 20 at fs_cold
-       and sf_cold, none refused; phase error sigma 0.68 to 1.13 degrees
+       make mismatch on commit 0dc1382: worst 29.24 dB of 100 at ss_cold (missed), phase
+       error sigma 0.68 to 1.13 degrees. The converter and latch tails' mismatch was the
+       largest share (make shares' method on those draws), and with the tails at 72/1 and
+       100/0.5 make mismatch on commit 5909cc2 gave worst draws of 34.86 dB of 50 at tt,
+       33.05 and 33.21 of 100 at ss_cold and ss_hot, 35.85 and 35.61 of 20 at fs_cold and
+       sf_cold, none refused, phase error sigma 0.70 to 0.89 degree
    * - R28
      - At fs, 1.62 V, 125 C with high passives the drawn core left the quads off: the gates
        swung only between 1.14 and 1.82 V against a VLOW of 0.88 V, and the chain's IF common
@@ -307,7 +310,9 @@ the failing case, its severity, what we did about it and the test or run that no
      - The plan said the divider's swing holds within 12 % of tt, but it spans 0.33 to 0.47 V
        over the corners and skew corners.
      - low
-     - The plan now gives the range (Architecture, "Two current laws").
+     - The plan now gives the range (Architecture, "Two current laws"); with the latch tails
+       at 100/0.5 it is 0.35 to 0.59 V (lo bench at the corners and make crossings on commit
+       5909cc2).
      - lo bench ``divider_swing_v`` at the corners and crossings
    * - R40
      - The plan gave the phase error's limit three ways (0.7, 0.9 and 1.0 degree).

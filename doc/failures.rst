@@ -759,8 +759,14 @@ the skew corners gave 28.36 dB or more with IF common modes of 0.46 to 0.60 V. T
 20 um driver pull-up chosen for the gain spread and supply current (see "Gain spread and supply
 current with the converters"): the gate rises slowly, so it turns the switch off later than its
 partner turns on. A stronger pull-up raises the supply current and the spread again, so the
-case stays open in the pending list (lo_gate_high_crossings) until the spread has room from the
-LNA side.
+case stayed open in the pending list (lo_gate_high_crossings).
+
+With the longer tails of "Converter and latch tails' mismatch as I/Q phase error" the spread
+fell to 3.85 dB and the supply current at tt to 23.64 mA, which left room for a 24 um
+pull-up: the chain then gave 3.88 dB and 23.68 mA, and the gates' high level rose by about
+50 mV (1.555 V at ss_cold, 1.586 V at ss_hot). `make crossings` on commit 5909cc2 found a
+gate edge at all ten crossings, with the high level 31 mV over the 90 % mark at
+ss_cold_low_rc, the least, and lo_quadrature 0.099 degree or less, so the pending row went.
 
 Image rejection over 100 draws with the converters
 --------------------------------------------------
@@ -772,5 +778,88 @@ at tt, ss_hot and ss_cold and 0.68 and 0.98 degree at the skew corners, against 
 3.49 degrees for the first drawn core. The worst of 100 at ss_cold still misses 30 dB, and the
 sigma misses 1 degree at ss_hot and ss_cold. Recorded attempts on the converters are in
 "Converter pair in triode and mirror mismatch at ss_cold", "Converter output too slow at
-400 uA" and "Gain spread and supply current with the converters"; the first inverter's
-trip-point offset on the converter's slow falling edge is the largest remaining term.
+400 uA" and "Gain spread and supply current with the converters". The first inverter's
+trip-point offset on the converter's slow falling edge was thought the largest remaining
+term, but switching off each group's mismatch in turn showed the converter and latch tails
+first (see "Converter and latch tails' mismatch as I/Q phase error"). With the tails at 72/1
+and 100/0.5 and the 24 um pull-up, `make mismatch` on commit 5909cc2 gave a worst draw of
+34.86 dB of 50 at tt, 33.05 dB of 100 at ss_cold, 33.21 dB of 100 at ss_hot, 35.85 and
+35.61 dB of 20 at fs_cold and sf_cold, with no draw refused, and phase error sigmas of 0.89,
+0.74, 0.84, 0.70 and 0.81 degree. Every corner meets 30 dB and 1 degree; the 0.7 degree goal
+is met at fs_cold alone.
+
+Converter and latch tails' mismatch as I/Q phase error
+------------------------------------------------------
+
+The by-hand budget in Architecture, "LO conversion" put the phase error sigma near
+0.6 degree, and make mismatch measured 1.13 degrees at ss_cold. To find the rest, draws 1 to
+20 and 71 of that run at ss_cold were run again with one group's MOSFET mismatch switched off
+at a time (the method of ``make shares``, run by hand on the core of commit 0dc1382). The
+shares, rms over the 21 draws of the change in phase error, against 1.18 degrees rms with all
+mismatch on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group switched off
+     - Share (degree)
+   * - converter tails (48/0.25)
+     - 0.78
+   * - latches (tails, pairs)
+     - 0.49
+   * - inverter 3
+     - 0.41
+   * - inverter 2
+     - 0.36
+   * - inverter 4
+     - 0.19
+   * - bias and lo_bias
+     - 0.17
+   * - converter mirror, converter pair, gate driver, mixers
+     - 0.13, 0.12, 0.11, 0.10
+   * - quad switches
+     - 0.01
+
+The converter's delay goes as its tail current, and the four tails were 12 um^2 each at
+L 0.25 with a gm/ID near 11, so about 1.2 mV of threshold mismatch became about 1.3 % of
+current and 1 ps of delay between the lines. The budget had left the tails out, and it had
+left out the two latch tails for the same reason. The mixers' share of the gain error was
+the largest (0.134 dB rms falls to 0.070 dB with the mixers' mismatch off). Trials on the
+same 21 draws with the tails' geometry changed in the extracted netlist (phase error rms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter tail, latch tail
+     - ss_cold (degree)
+     - ss_hot (degree)
+   * - 48/0.25, 80/0.25 (the core of commit 0dc1382)
+     - 1.18
+     - 1.04
+   * - 72/1 in 8 um fingers, 80/0.25
+     - 0.84
+     -
+   * - 72/1 in 8 um fingers, 136/1
+     - 0.74
+     -
+   * - 52.5/0.5, 95/0.5
+     - 0.78
+     -
+   * - 72/1 in 12 um fingers, 136/1
+     - 0.73
+     -
+   * - 72/1 in 12 um fingers, 100/0.5
+     - 0.70
+     - 0.70
+   * - 72/1 in 8 um fingers, 80/0.25, inverter 3 at 8 and 8 um
+     - 0.92 (20 draws)
+     -
+
+A smaller third inverter made it worse: its own offset grew faster than its input edge
+steepened. A latch tail at L 1 gives 18 % less current at ff, 125 C than at 27 C against
+the reference's L 0.25, which would cut the divider's swing at ff_hot by about a fifth, so the
+latch tails went to 100/0.5 and the converter tails to 72/1 in six 12 um fingers, which keeps
+each buffer column's tail row within 2.4 um of its old width. The drawn core grew from 73.7 by
+150.8 um to 78.75 by 159.3 um. With these tails the quad gates' high level at ss_cold fell to
+exactly 90 % of its swing (1.505 V), so the lo bench found no edge there, and the driver
+pull-up went from 20 to 24 um (see "Quad gates short of their high level at the crossings").

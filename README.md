@@ -215,6 +215,7 @@ for the tools and runs `make test`. Longer runs are make targets:
 | make datasheet | the model over temperature and supply at tt and the LNA and IF curves (make datasheet-runs), then doc/datasheet.rst and its plots from the last whole run (make datasheet-doc) |
 | make crossings | bias, lna, chain and vlow, then lo on the drawn core, at six crossings outside the locked corners and at the four process skew corners (sf and fs at 1.62 V, -40 C with low R and C and at 125 C with high R and C), into doc/crossings.rst and doc/lo_crossings.rst |
 | make mismatch | irr with 50 draws at tt, 100 at ss_hot and ss_cold and 20 at fs_cold and sf_cold, into doc/mismatch.rst |
+| make shares | after make mismatch: draws 1 to 20 at ss_cold run again with one group's MOSFET mismatch off at a time (220 irr runs, about 35 minutes on 8 cores), each group's share of the phase and gain errors into doc/shares.rst |
 | make layout | the drawn LO core, build/gds/lo_core.gds |
 | make layout-plot | doc/lo_core_layout.png from the GDS (needs the klayout module of $PYTHON_EXE) |
 | make extracted | Magic's netlist of the drawn core (signoff extract) and the merged one that signoff/purebandfront.toml simulates |

@@ -2,7 +2,7 @@
 
 The drawn LO core (lo_core) is one flat cell of rectangles, written with gdstk by
 layout/lo_core.py (`make layout`, into build/gds/lo_core.gds). It holds the divider, the four
-LO buffer chains and both switching quads, and it measures 73.7 by 150.8 um (11113 um2). The
+LO buffer chains and both switching quads, and it measures 78.75 by 159.3 um (12543 um2). The
 picture doc/lo_core_layout.png is made from the GDS by layout/plot.py (`make layout-plot`).
 
 ![LO core](../doc/lo_core_layout.png)
@@ -110,12 +110,13 @@ and finger count, as in the cells' netlists). When a cell is resized, that table
 and the script rerun. Widths and finger counts move the rows, columns and rings, and the
 floorplan follows. A device added to a cell needs a place and wiring in the script. Wide
 devices are split into fingers of at most 4 um (buffers) or 2.5 um (latch), which LVS
-merges back. The driver NMOS and xpd keep the finger width of their netlist (12 and 8 um),
+merges back. The driver NMOS, xpd and the converter tails keep the finger width of their
+netlist (10, 8 and 12 um),
 and the driver NMOS takes wider fingers only if it would not fit in a column. The kit shifts a
 narrow finger's threshold further at the slow corners, and with narrower fingers the drawn
 chain was too weak there (design failures, "Drawn converter chain too weak at the slow
 corners"). The latch tails
-keep the 10 um fingers of their netlist, because the kit scales its corner threshold shift with
+keep the 10 um fingers of their netlist (100/0.5 in ten), because the kit scales its corner threshold shift with
 each finger's width and a tail of 2.5 um fingers carried 17 % less at ss, -40 C.
 The quad switches keep the finger width of their netlist.
 The converter mirror (xla, xlb) is the kit's low-Vt PMOS: one LVTN marker covers the whole
@@ -126,23 +127,23 @@ than lvtn.2 allows.
 
 `signoff run signoff/lo_core.toml` checks the drawing: DRC in the KLayout deck and in Magic's
 full rules, LVS against cells/lo_core.spice, and the lo bench at the five corners on Magic's
-own netlist. On the drawing described here (run in the CI run of commit d86929d) it gave no DRC error, an LVS match, the planted
-fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate low levels:
+own netlist. On the drawing described here (`signoff run signoff/lo_core.toml` on commit 5909cc2) it gave no DRC error, an LVS match, the planted
+fault caught by LVS and SIGNOFF PASS, with these quadrature errors and quad gate levels:
 
-| Corner | Quadrature error (deg) | Gate low (V) | VLOW (V) |
-|---|---|---|---|
-| tt | 0.001 | 0.69 | 0.80 |
-| ss_hot | 0.047 | 0.65 | 0.75 |
-| ff_cold | 0.020 | 0.81 | 0.93 |
-| ss_cold | 0.024 | 0.36 | 0.47 |
-| ff_hot | 0.015 | 0.73 | 0.83 |
+| Corner | Quadrature error (deg) | Gate low (V) | Gate high (V) | VLOW (V) |
+|---|---|---|---|---|
+| tt | 0.019 | 0.69 | 1.795 | 0.80 |
+| ss_hot | 0.075 | 0.65 | 1.586 | 0.75 |
+| ff_cold | 0.004 | 0.81 | 1.980 | 0.93 |
+| ss_cold | 0.042 | 0.36 | 1.555 | 0.47 |
+| ff_hot | 0.035 | 0.73 | 1.611 | 0.83 |
 
 Every gate reaches below VLOW, so the 10 % reach rule holds with room at every corner. The
-worst, 0.047 degree at ss_hot, is about a tenth of the 0.5 degree limit and inside the 0.25
-degree aimed at. The buffers draw 8.10 mA at tt in this run (6.91 to 9.43 mA over the five
-corners), and each switch 0.44 to 0.66 mA. The small driver pull-up leaves the gates' high
-level close to the bench's 90 % edge mark at the slow corners: 1.556 V at ss_hot and 1.513 V
-at ss_cold, 23 and 8 mV above it. The lo bench measures from 100 ns, when VLOW has
+worst, 0.075 degree at ss_hot, is about a seventh of the 0.5 degree limit and inside the 0.25
+degree aimed at. The buffers draw 8.06 mA at tt in this run (6.97 to 9.24 mA over the five
+corners), and each switch 0.40 to 0.61 mA. The gates' high level stands 53 mV over the
+bench's 90 % edge mark at ss_hot and 50 mV over it at ss_cold. The core measures 78.75 by
+159.3 um (12543 um^2). The lo bench measures from 100 ns, when VLOW has
 settled.
 `make extracted` writes
 Magic's netlist (signoff extract) and the merged one that signoff/purebandfront.toml
