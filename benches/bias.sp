@@ -11,8 +11,9 @@ PureBandFront bias: start-up from a supply ramp and from EN, power-down current 
 .csparam imix_typ=1.02m
 .csparam ib_div_typ=100u
 
-* supply ramp with EN high, EN low at 5 us and high again at 7 us
-vdd vdd 0 pwl(0 0 1u {vdd})
+* supply ramp with EN high, EN low at 5 us and high again at 7 us; from 10 us the supply
+* steps to 1.62 V and then to 1.98 V for the LNA current at both ends
+vdd vdd 0 pwl(0 0 1u {vdd} 10u {vdd} 10.2u 1.62 11.5u 1.62 11.7u 1.98)
 ven en 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
 
 * LO2 runs for 100 ns inside the power-down window, so the buffers' crowbar path is exercised
@@ -53,7 +54,7 @@ xrlat rlat 0 0 sky130_fd_pr__res_high_po w=2.85 l=4
 .save i(vdd) i(vsbias) i(vslna) i(vsdiv) i(vsmon) i(vrref) i(vrlat) v(vc_mix)
 .save @m.xmon.msky130_fd_pr__nfet_01v8[gm] @m.xlfc.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id] @m.xlna.xmref1.msky130_fd_pr__nfet_01v8[gm]
-.tran 2n 10u 0 2n uic
+.tran 2n 13u 0 2n uic
 
 .control
 run
@@ -118,6 +119,8 @@ let ib_div_rlat_mv = div2 * rlat_ohm * 1e3
 meas tran vc_mix_v find v(vc_mix) at=9.9u
 let idlna = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]
 meas tran idlna2 find idlna at=9.9u
+meas tran idlna_low find idlna at=11.4u
+meas tran idlna_high find idlna at=12.9u
 
 let ipd_ua = -ipd * 1e6
 let ipd_static_ua = -ipd_static * 1e6
@@ -138,6 +141,12 @@ echo "ib_div_ua = $&ib_div_ua"
 echo "imix_ma = $&imix_ma"
 echo "vc_mix_v = $&vc_mix_v"
 echo "lna_finger_ua = $&lna_finger_ua"
+let lna_1v62_ma = 2 * idlna_low * 1e3
+let lna_1v98_ma = 2 * idlna_high * 1e3
+let lna_supply_shift_pct = abs(idlna_high / idlna_low - 1) * 100
+echo "lna_1v62_ma = $&lna_1v62_ma"
+echo "lna_1v98_ma = $&lna_1v98_ma"
+echo "lna_supply_shift_pct = $&lna_supply_shift_pct"
 echo "law_low = $&low"
 echo "law_high = $&high"
 echo "rref_ohm = $&rref_ohm"

@@ -21,10 +21,10 @@ xm1n dn gn sn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
 xlsp sp VSS coil l=1.5n q=8
 xlsn sn VSS coil l=1.5n q=8
 
-* cascodes
-xm2p OUTP VDD dp VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
+* cascodes, gates on the reference's cascode line
+xm2p OUTP IB dp VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
 + ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
-xm2n OUTN VDD dn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
+xm2n OUTN IB dn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
 + ad={1.16*fingers} as={2.32*(fingers/2+1)} pd={8.29*fingers} ps={16.58*(fingers/2+1)}
 
 * damped load
@@ -63,14 +63,30 @@ xrpn4 VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=6.1
 xct OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * gate bias
-* Five input fingers at the bias cell's 425 uA set the pair's current density. Five rather than
-* one bring the reference's own mismatch under 3 % of the pair current. The 31 kohm feeds cost
-* about 0.07 dB of noise figure.
-xmref1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmref2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmref3 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmref4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmref5 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrbp IB gp VSS sky130_fd_pr__res_high_po w=0.35 l=30
-xrbn IB gn VSS sky130_fd_pr__res_high_po w=0.35 l=30
+* IB comes in on the cascode line, drops 0.35 V across xrcs to the gate line gb and returns
+* through xcref and xmref, a copy of five input fingers under a copy of five cascode fingers.
+* xmref's drain then sits where the input pair's drains do at any supply, so the pair carries
+* its 28 to 5 ratio. With the cascode gates at VDD and a diode reference, the pair's drains sat
+* 0.5 to 0.9 V above the reference's and it carried 20 % over its ratio at 1.98 V. Five
+* fingers rather than one bring the reference's own mismatch under 3 % of the pair current.
+xmref1 dr gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref2 dr gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref3 dr gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref4 dr gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref5 dr gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref1 gb IB dr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref2 gb IB dr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref3 gb IB dr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref4 gb IB dr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcref5 gb IB dr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* 800 ohm of the Rref poly, so IB times it follows the overdrive under constant-gm bias
+xrcs IB gb VSS sky130_fd_pr__res_high_po w=2.85 l=6
+
+* the cascode line's RF ground
+xccs IB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* The 31 kohm feeds cost about 0.07 dB of noise figure.
+xrbp gb gp VSS sky130_fd_pr__res_high_po w=0.35 l=30
+xrbn gb gn VSS sky130_fd_pr__res_high_po w=0.35 l=30
 .ends lna

@@ -40,9 +40,8 @@ law left the L 0.18 um copies 12 % short of gm times Rref at ss_cold. The PMOS m
 transconductor's and the LNA input finger's gm times Rref stays within 3 % over the five
 locked corners and the crossings, read from an operating point of a bias bench copy of each.
 The built core holds the transconductor copy within -5.3 to +2.0 % on the corners and -9.6 to
-+5.4 % on the crossings, and the LNA copies much wider, because the LNA pair's drain sits at VDD
-less one Vgs while its reference sits at its own Vgs (Design failures). A gm servo on an L 0.18
-replica is the next step if the spread needs it.
++5.4 % on the crossings. A gm servo on an L 0.18 replica is the next step if the spread needs
+it.
 
 ``IB_DIV`` follows a V/R law: the Vgs of a 10/1 um NMOS across a resistor of the latch loads'
 own poly, held there by a one-transistor amplifier and a PMOS mirror, so the stack holds a
@@ -103,6 +102,27 @@ came from the output lines floating and the off PMOS leakage being mirrored ten 
 Every output must hold sigma(I)/I of 3 % or less over mismatch draws. With A_VT about 5 mV um
 for the nfet and gm/ID of 8 in the mirrors, that asks for about 2 um^2 or more for every mirror
 device and at least 20 um^2 for the pair, whose offset divides by I Rref.
+
+LNA reference
+-------------
+
+The LNA's reference is a copy of five input fingers under a copy of five cascode fingers, in a
+wide-swing cascode mirror. IB_LNA enters on the cascode gate line, which also biases the pair's
+two cascodes and carries a 3.2 pF MIM capacitor as their RF ground, and drops about 0.35 V
+across an 800 ohm resistor of the Rref poly to the gate line of the reference and, through the
+31 kohm feeds, of the pair. Because the reference cascode runs at the pair cascodes' current
+density with the same gate voltage, the reference's drain sits where the pair's drains do, at
+0.25 to 0.40 V over the corners, and the pair carries its 28 to 5 ratio at any supply. IB_LNA
+times the resistor follows the overdrive under the constant-gm law, so that drain voltage
+holds over the poly corners too.
+
+The first LNA had its cascode gates at VDD and a diode reference, so the pair's drains sat 0.5 to
+0.9 V above the reference's drain and the pair carried 20 % over its ratio at 1.98 V and 9 %
+under it at 1.62 V (Design failures, "LNA pair current moves with the supply"). With the cascode
+reference the LNA current moves by 4 to 6 % from 1.62 to 1.98 V, and about 4 % of that is
+IB_LNA itself, since the constant-gm core's NMOS xm2 has only 0.27 V of drain voltage at
+1.62 V and its current rises with the supply. The bias bench prints the LNA current at both
+supply ends at its corner (``lna_1v62_ma``, ``lna_1v98_ma`` and ``lna_supply_shift_pct``).
 
 Mixer transconductor and its replica
 ------------------------------------
@@ -381,7 +401,7 @@ Cells
      - constant-gm core, V/R core, start-up, EN clamps, mixer replica and cascode bias
    * - lna
      - VDD VSS RFP RFN OUTP OUTN IB
-     - as before; its reference is five input fingers at 425 uA, for mismatch
+     - as before; its reference is five input fingers under five cascode fingers, at 425 uA
    * - mixer
      - VDD VSS INP INN FP FN IFP IFN VB VC
      - transconductor with cascode, folding tanks, IF loads

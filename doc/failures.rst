@@ -232,9 +232,20 @@ The LNA's input fingers sit at a drain of VDD less one cascode Vgs (about 0.93 V
 their reference fingers sit at their own Vgs (about 0.76 V). In the bias bench, one input
 finger carried 3 % more than a reference finger at tt, 20 % more at ff_cold (1.98 V) and 9 %
 less at ss_cold (1.62 V), so the LNA took 6.9 mA at ff_cold and 3.4 mA at ss_cold against
-5.8 mA at tt. This is not fixed. A reference whose drain is held at the pair's drain, for
-example by an amplifier on a cascoded reference finger, would take most of the LNA's share
-out of the gain spread.
+5.8 mA at tt. The reference is now a wide-swing cascode mirror whose cascode line also
+biases the pair's cascodes (Architecture, "LNA reference"). In an operating-point deck of the
+bias cell and the LNA at each temperature end, the pair current moved by 25 % (tt) and 37 %
+(ff_cold) from 1.62 to 1.98 V with the old reference and by 4.2 to 6.0 % with the new one, and
+the chain at tt, ss_cold and ff_cold gave 28.88, 27.89 and 30.20 dB against 29.40, 27.68 and
+31.57 dB, a spread of 2.31 dB over those three corners against 3.88 dB.
+
+The bias bench's own figure, lna_supply_shift_pct, gave 5.95 % at ff_cold against the
+project's 5 %. IB_LNA itself rises 3.4 to 4.1 % over the supply, because the constant-gm core's
+xm2 has only 0.27 V of drain voltage at 1.62 V (pg sits one PMOS Vsg of about 1.25 V under VDD)
+and carries more as the supply rises. Two changes to the LNA side were tried in the same deck:
+the resistor at 5, 6 and 7 um (the reference drain at 0.22 to 0.45 V) moved the ff_cold figure
+only between 5.8 and 6.0 %, and cascodes at L 0.18 instead of 0.15 brought it to 5.5 % at a
+cost of RF speed. The rest is the bias core's, whose headroom at 1.62 V is the next change.
 
 First VLOW loop at 39 degrees with LO2 idle
 -------------------------------------------
