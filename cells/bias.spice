@@ -18,6 +18,9 @@ xrref sref VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
 * |Vth| is about 1 V at this length, so it is wide to keep xm2 saturated at 1.62 V and -40 C.
 xm3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 xm4 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+* The PMOS gate line runs about 200 um past the mirror outputs, met2 0.5 um at 0.0843 fF/um
+* (Magic's extraction of straight lines, the wire_lines cell).
+cwpg pg VSS 16.9f
 
 * start-up
 * kick pulls both PMOS gate lines low until both cores carry current (xsense on ng, xsense2
@@ -67,6 +70,8 @@ xpd vpg vpg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.
 xpr vrr vpg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xrdiv vrr VSS VSS sky130_fd_pr__res_high_po w=2.85 l=71.5
 xodiv IB_DIV vpg VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* vpg to its four PMOS, 120 um of met2 0.5 um at 0.0843 fF/um
+cwvpg vpg VSS 10.1f
 
 * power-down clamps
 * Every gate line and every output goes to its rail, so no off-leakage is mirrored up.

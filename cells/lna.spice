@@ -35,6 +35,22 @@ xm2n OUTN VDD dn VSS sky130_fd_pr__nfet_01v8 w={8*fingers} l=0.15 nf={fingers}
 xllp VDD tp coil l=7n q=8
 xlln VDD tn coil l=7n q=8
 
+* wire loads
+* Per-length figures from Magic's extraction of straight lines (the wire_lines cell). The leads'
+* resistance, about 2 ohm, is left out: it adds to Rser and to each degeneration coil's loss.
+* load coil leads, 175 um of met3 4 um at 0.1315 fF/um
+cwtp tp VSS 23.0f
+cwtn tn VSS 23.0f
+* degeneration coil leads, 130 um of met3 4 um at 0.1315 fF/um
+cwsp sp VSS 17.1f
+cwsn sn VSS 17.1f
+* cascode drains to the damped load and the cell edge, 60 um of met3 2 um beside a shield at 0.1734 fF/um
+cwop OUTP VSS 10.4f
+cwon OUTN VSS 10.4f
+* gate lines from the input pins through the gate poly, 30 um of met2 0.5 um beside a shield at 0.1613 fF/um
+cwgp gp VSS 4.8f
+cwgn gn VSS 4.8f
+
 * Rser, six 101 ohm units a side
 xrsp1 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrsp2 tp OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=0.5

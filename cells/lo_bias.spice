@@ -52,4 +52,14 @@ xpst VLOW pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=
 
 xcvlow1 VDD VLOW sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcvlow2 VDD VLOW sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* wire loads
+* Per-length figures from Magic's extraction of straight lines (the wire_lines cell).
+* VLOW bus past both shunts, the standing current and the 40 pF, 250 um of met3 4 um at 0.1315 fF/um
+cwvlow VLOW VSS 32.9f
+* pb to its seven PMOS, 200 um of met2 0.5 um at 0.0843 fF/um
+cwpb pb VSS 16.9f
+* the sense pin to xrep's gate and xz to the shunt's gate, 40 um each of met2 0.5 um at 0.0843 fF/um
+cwsense VSENSE VSS 3.4f
+cwz z VSS 3.4f
 .ends lo_bias

@@ -26,6 +26,19 @@ xlfn VDD FN coil l=12n q=8
 xctp FP VDD sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xctn FN VDD sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
+* wire loads
+* Per-length figures from Magic's extraction of straight lines (the wire_lines cell).
+* input pins to the coupling caps, 40 um of met3 2 um beside a shield at 0.1734 fF/um
+cwinp INP VSS 6.9f
+cwinn INN VSS 6.9f
+* coupling caps to the transconductor gates, 30 um of met2 0.5 um beside a shield at 0.1613 fF/um
+cwgp gp VSS 4.8f
+cwgn gn VSS 4.8f
+* folding nodes: coil leads, 100 um of met3 4 um at 0.1315 fF/um, and 40 um of met3 2 um beside
+* a shield at 0.1734 fF/um from the cascode drains to the tank caps and the cell edge
+cwfp FP VSS 20.1f
+cwfn FN VSS 20.1f
+
 * IF loads to VSS
 * one 1 kohm unit a side; the bias cell's Rref is two of the same units
 xrlp IFP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
