@@ -401,6 +401,292 @@ device's parallel fingers written as one device of the finger's width and m = N
 (purebandfront/fingers.py), which keeps every wiring capacitor and runs as fast as the
 schematic; signoff/lo_core.toml simulates Magic's own netlist, finger by finger.
 
+Floorplan
+---------
+
+The floorplan sets the wire loads that the schematics carry. It is not drawn beyond lo_core,
+so every length below is an estimate read from it. We place the LNA at the RF pads on the
+bottom edge, the two mixers on either side of lo_core and mirrored about the I/Q axis, and
+bias and lo_bias above lo_core, outside every coil's footprint. The eight coils stay lumped
+models, and the floorplan gives each one the square footprint of a planar spiral on met5 that
+reaches its inductance by the modified Wheeler formula (Mohan et al., "Simple Accurate
+Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999). Coils
+keep 40 um from each other and from any circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Footprint (um)
+     - Place
+   * - LNA load coils, 7 nH
+     - 315 square, 4 turns of 14 um
+     - either side of the LNA, above the degeneration coils
+   * - degeneration coils, 1.5 nH
+     - 225 square, 2 turns of 16 um
+     - either side of the RF pads
+   * - folding coils, 12 nH
+     - 365 square, 5 turns of 14 um
+     - two beside each mixer, one above and one below its centre line
+   * - LNA
+     - 120 by 150
+     - just above the RF pads, centred on them
+   * - mixers
+     - 90 by 100 each
+     - either side of lo_core, level with its quads
+   * - lo_core
+     - 78.75 by 159.3 (drawn)
+     - on the I/Q axis, quads at its bottom
+   * - lo_bias, bias
+     - about 220 by 110 and 200 by 140
+     - above lo_core on the I/Q axis, below the LO2 pads
+
+Take the I/Q axis as x = 0 with y upwards from the RF pads. The folding coils fill two columns
+from x = 210 to 575 um on each side, and the LNA's four coils sit below them, mirrored about the
+LNA's own axis. The RF pad pair sits on the pad ring's grid 30 um left of the I/Q axis, and
+the LNA is centred on it. The LNA output pair runs up the core column between
+the coils to a tee just below the mixers, and from there the Q branch is 60 um longer than the
+I branch. Every other net of the I side is the mirror image of its Q twin. The IF lines leave
+each mixer between its two folding coils for the IF pads on the die's sides, and the LO2 lines
+come down from the top edge past bias and lo_bias.
+
+Capacitance per length
+~~~~~~~~~~~~~~~~~~~~~~
+
+The per-length figures are Magic's, from straight test lines that layout/wire_lines.py draws
+over bare substrate with a grounded p-tap, alone or beside grounded neighbours at minimum
+spacing. Each line is drawn 100 and 300 um long, and the difference of the two extracted
+capacitances over 200 um is the figure, so the ends drop out. The lines are extracted with
+``python layout/wire_lines.py build/wire_lines`` and then ``signoff extract
+build/wire_lines/wire_lines.toml wire_lines``. Sheet resistances are the kit's Magic tech
+file's (125 mohm/sq for met1 and met2, 47 mohm/sq for met3 and met4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Width, spacing (um)
+     - Neighbours
+     - fF/um
+   * - met1
+     - 0.5, 0.14
+     - none, one
+     - 0.0940, 0.1681
+   * - met2
+     - 0.5, 0.14
+     - none, one
+     - 0.0843, 0.1613
+   * - met3
+     - 1, 0.3
+     - none, one
+     - 0.0944, 0.1610
+   * - met3
+     - 2, 0.3
+     - none, one, two
+     - 0.1067, 0.1734, 0.2400
+   * - met3
+     - 4
+     - none
+     - 0.1315
+   * - met4
+     - 2
+     - none
+     - 0.0902
+
+A neighbour at minimum spacing adds about 0.07 fF/um, as much as the line's own area and
+fringe to the substrate. RF lines are shielded, so they take the figure with one neighbour
+(each line of a pair has its shield outside and the pair's own gap is wide). Lines over
+substrate are the lower bound. A line that crosses other wiring inside a cell sees more, which
+is why the drawn lo_core came out several times above its first estimates.
+
+Wires between the cells
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each net between the cells at the top level is a pi of its own (half the capacitance at each
+end and the series resistance between) in cells/wires.spice, which the top level and the irr
+bench both instantiate. The I and Q mixers each have their own lines, and the two mixers'
+lines differ only where the LNA output tees off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - To
+     - Layer
+     - Length (um)
+     - C (fF)
+     - R (ohm)
+   * - RFP, RFN
+     - RF pads
+     - LNA
+     - met3 2 um
+     - 60
+     - 6.4
+     - 1.4
+   * - rfop, rfon
+     - LNA
+     - tee
+     - met3 2 um, shielded
+     - 755
+     - 130.9
+     - 17.7
+   * - rfop_i, rfon_i
+     - tee
+     - mixer I
+     - met3 2 um, shielded
+     - 75
+     - 13.0
+     - 1.8
+   * - rfop_q, rfon_q
+     - tee
+     - mixer Q
+     - met3 2 um, shielded
+     - 135
+     - 23.4
+     - 3.2
+   * - fip, fin, fqp, fqn
+     - mixer
+     - lo_core
+     - met3 2 um, shielded
+     - 60
+     - 10.4
+     - 1.4
+   * - quad outputs
+     - lo_core
+     - mixer IF loads
+     - met3 1 um
+     - 60
+     - 5.7
+     - 2.8
+   * - IFIP, IFIN, IFQP, IFQN
+     - mixer IF loads
+     - IF pads
+     - met3 1 um
+     - 470
+     - 44.4
+     - 22.1
+   * - vb_mix, vc_mix
+     - bias
+     - each mixer
+     - met2 0.5 um
+     - 335
+     - 28.2
+     - 83.8
+   * - ib_lna
+     - bias
+     - LNA
+     - met3 1 um
+     - 1150
+     - 108.6
+     - 54.0
+   * - ib_div
+     - bias, then lo_bias
+     - lo_bias, then lo_core
+     - met2 0.5 um
+     - 60 and 60
+     - 5.1 each
+     - 15.0 each
+   * - vck
+     - lo_bias
+     - lo_core
+     - met2 0.5 um
+     - 60
+     - 5.1
+     - 15.0
+   * - vlow
+     - lo_bias
+     - lo_core's VLOW strap
+     - met3 4 um
+     - 200
+     - 26.3
+     - 2.4
+   * - vsense
+     - lo_core's VLOW strap
+     - lo_bias
+     - met2 0.5 um
+     - 200
+     - 16.9
+     - 50.0
+   * - LO2P, LO2N
+     - LO2 pads
+     - lo_core
+     - met3 2 um, two shields
+     - 370
+     - 88.8
+     - 8.7
+
+VLOW is forced over the wide line and sensed at lo_core's strap on a line of its own, so the
+drop that the gate charge makes in the force line stays out of the regulator's set point. The
+EN line and the supply rails are ideal.
+
+Inside the schematic cells, the lines that are long enough to matter carry a capacitor to VSS
+each, with its length and figure in a comment. The largest are the coil leads (LNA load coils
+175 um, 23.0 fF a side; degeneration coils 130 um, 17.1 fF; folding coils 100 um plus 40 um to
+the cascode drain, 20.1 fF), the LNA's cascode drains (10.4 fF) and the VLOW bus in lo_bias
+(250 um, 32.9 fF). The coil leads' resistance, about 2 ohm, is left out in the LNA, where it
+adds to Rser and to the degeneration coils' loss. Wire inductance is left out everywhere
+(about 1 nH/mm, so about 0.13 nH on each degeneration lead against 1.5 nH). lo_core keeps its
+extracted wiring and gets no estimate.
+
+The loads against the ideal wiring at tt, from single runs of `signoff sim
+signoff/purebandfront.toml BENCH --corner tt --samples 0` with bias, lna, mixer and lo_bias on
+their schematics and lo_core from its extraction, before (commit f1f8179) and after the loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Ideal wiring
+     - With wire loads
+   * - conversion gain (dB)
+     - chain
+     - 29.40
+     - 28.92
+   * - LNA gain at its output (dB)
+     - chain
+     - 16.93
+     - 16.64
+   * - mixer gain (dB)
+     - chain
+     - 12.47
+     - 12.28
+   * - image rejection, nominal (dB)
+     - chain
+     - 77.5
+     - 60.2
+   * - phase error (deg)
+     - chain
+     - -0.015
+     - -0.112
+   * - IF common mode (V)
+     - chain
+     - 0.479
+     - 0.477
+   * - supply current (mA)
+     - chain
+     - 23.68
+     - 23.66
+   * - image rejection, nominal (dB)
+     - irr
+     - 77.4
+     - 60.1
+   * - S11 (dB)
+     - lna
+     - -26.2
+     - -23.8
+   * - noise figure (dB)
+     - lna
+     - 2.226
+     - 2.227
+
+The 60 um by which the Q branch is longer than the I branch sets nearly all of the nominal phase
+error, about 0.1 degree, which is small against the 1 degree sigma that the mismatch budget
+allows. The lna bench and the model's block runs join the mixers to the LNA directly, so they
+carry the cells' own wire loads but not the lines between the cells, and their LNA gain reads
+about 0.3 dB above the chain's.
+
 Budgets at tt
 -------------
 
