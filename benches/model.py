@@ -1,4 +1,4 @@
-"""Front-end model fitted from LNA, mixer and LO core runs, against one whole-chain transient."""
+"""Front-end model fitted from LNA, mixer and LO core runs, against the chain bench at two levels."""
 
 import math
 import os
@@ -33,11 +33,16 @@ LNA_LEVELS_DBM = (-30.0, -24.0, -18.0, -12.0, -6.0)
 LNA_TSTOP = 50e-9
 LNA_WINDOW_PERIODS = 25
 
-# mixer input, differential peak volts: the small level gives the gain, the two large the fit
+# mixer input, differential peak volts: the small level gives the gain, and all five the fit,
+# which reaches past the mixer's own 1 dB point near 0.45 V
 MIXER_SMALL_V = 0.008
-MIXER_LARGE_V = (0.25, 0.5)
+MIXER_LARGE_V = (0.15, 0.3, 0.45, 0.6)
 
+# source EMF of the small chain run, as in the chain bench
 CHAIN_VEMF = 2e-3
+
+# the project's range for the IF common mode (if_common_mode row)
+IF_COMMON_MODE_V = (0.25, 0.8)
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -147,7 +152,8 @@ tran 10p {tstop:.6e} {tstart:.6e} 10p
 echo "level_{index}_plot = $curplot"
 let emf = v(emfp) - v(emfn)
 let out = v(outp) - v(outn)
-wrdata lna_level_{index}.txt emf out
+let outcm = (v(outp) + v(outn)) / 2
+wrdata lna_level_{index}.txt emf out outcm
 """
 
 # The cascodes get ammeters in their drains, so the mixer run reads the transconductor's RF
@@ -163,8 +169,12 @@ vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 
 * Thevenin source: the LNA's output impedance per side at the RF, as a parallel R and {reactive}
-vemfp emfp 0 sin(0 {amplitude:.6e} 1575e6)
-vemfn emfn 0 sin(0 {negative:.6e} 1575e6)
+* The LNA's common-mode second harmonic rides on both sides, because the pseudo-differential
+* transconductors mix it with the fundamental and take gain from it.
+vemfp emfp_f 0 sin(0 {amplitude:.6e} 1575e6)
+vemfn emfn_f 0 sin(0 {negative:.6e} 1575e6)
+vcmp emfp emfp_f sin(0 {second:.6e} 3150e6 0 0 {second_phase:.4f})
+vcmn emfn emfn_f sin(0 {second:.6e} 3150e6 0 0 {second_phase:.4f})
 rthp emfp rfp {r_parallel:.6e}
 rthn emfn rfn {r_parallel:.6e}
 {reactance_p}
@@ -206,6 +216,7 @@ run
 echo "tran_plot = $curplot"
 let emf = v(emfp) - v(emfn)
 let vin = v(rfp) - v(rfn)
+let vincm = (v(rfp) + v(rfn)) / 2
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
 let gatei = v(xmixi.gp) - v(xmixi.gn)
@@ -220,7 +231,7 @@ let vifdc = (v(ifip) + v(ifin) + v(ifqp) + v(ifqn)) / 4
 let iifdc = (i(vsip) + i(vsin) + i(vsqp) + i(vsqn)) / 4
 set wr_singlescale
 set wr_vecnames
-wrdata {output} emf vin ifi ifq gatei gateq casi casq quadi quadq outi outq vifdc iifdc
+wrdata {output} emf vin vincm ifi ifq gatei gateq casi casq quadi quadq outi outq vifdc iifdc
 .endc
 .end
 """
@@ -268,6 +279,12 @@ echo "ac_plot = $curplot"
 let vin = v(rfp) - v(rfn)
 let out = v(ifip) - v(ifin)
 wrdata noise_ac.txt vin out
+alter @vemfn[acphase] = 0
+ac lin 1 {second_frequency} {second_frequency}
+echo "cm_plot = $curplot"
+let vincm = (v(rfp) + v(rfn)) / 2
+wrdata noise_cm.txt vincm
+alter @vemfn[acphase] = 180
 noise v(ifip, ifin) vemfp lin 1 {frequency} {frequency}
 echo "noise_plot = $curplot"
 let onoise_v = onoise_spectrum
@@ -275,48 +292,6 @@ echo "onoise = $&onoise_v"
 .endc
 .end
 """
-
-# 9 ps keeps the chain under the extractor's 10 ps step limit with room for rounding.
-CHAIN_DECK = """\
-PureBandFront model: whole chain, pin to quadrature IF, tone at 1575.00 MHz
-{common}
-.include {root}/cells/purebandfront.spice
-
-vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-
-vemfp emfp 0 sin(0 {half:.6e} 1575e6)
-vemfn emfn 0 sin(0 {negative:.6e} 1575e6)
-xboard emfp emfn rfp rfn 0 board
-
-xlo2 lo2p lo2n lo2_source
-
-xdut vdd 0 en rfp rfn lo2p lo2n ifip ifin ifqp ifqn purebandfront
-
-xloadi ifip ifin if_load
-xloadq ifqp ifqn if_load
-
-* the I latch starts a little off balance, so the divider's phase is defined
-.ic v(xdut.xlo.ip)=1.65 v(xdut.xlo.in)=1.45
-
-.save v(emfp) v(emfn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.rfop) v(xdut.rfon)
-.tran 9p {{tstop}} {{tsettle}} 9p
-
-.control
-set num_threads=1
-run
-echo "tran_plot = $curplot"
-let emf = v(emfp) - v(emfn)
-let ifi = v(ifip) - v(ifin)
-let ifq = v(ifqp) - v(ifqn)
-let rfo = v(xdut.rfop) - v(xdut.rfon)
-set wr_singlescale
-set wr_vecnames
-wrdata chain.txt emf ifi ifq rfo
-.endc
-.end
-"""
-
 
 class BenchError(RuntimeError):
     pass
@@ -533,15 +508,18 @@ def run_lna(run_dir, common, netlist):
     )
     model.check_parameters(parameters)
 
-    amplitudes_in, amplitudes_out = [], []
+    # each level's fundamental, and its common-mode second harmonic over the fundamental squared
+    amplitudes_in, amplitudes_out, second = [], [], []
     for index in range(len(LNA_LEVELS_DBM)):
-        record = read_record(run_dir / f"lna_level_{index}.txt", ("emf", "out"))
+        record = read_record(run_dir / f"lna_level_{index}.txt", ("emf", "out", "outcm"))
         stop = record["time"][-1]
         start = stop - LNA_WINDOW_PERIODS / F_RF
         if record["time"][0] > start + 1e-12:
             raise BenchError(f"lna level {index}: the record is shorter than its window")
+        output = phasor(record["time"], record["out"], F_RF, start, stop)
         amplitudes_in.append(abs(phasor(record["time"], record["emf"], F_RF, start, stop)) / 2)
-        amplitudes_out.append(abs(phasor(record["time"], record["out"], F_RF, start, stop)))
+        amplitudes_out.append(abs(output))
+        second.append(phasor(record["time"], record["outcm"], 2 * F_RF, start, stop) / output**2)
 
     return {
         "parameters": parameters,
@@ -551,21 +529,41 @@ def run_lna(run_dir, common, netlist):
         "z_lna_side": z_lna_side,
         "load_fit_rms": fit_rms,
         "levels": (amplitudes_in, amplitudes_out),
+        "second": (amplitudes_out, second),
     }
 
 
+def lna_second(lna, amplitude):
+    """The LNA's common-mode second harmonic over its fundamental squared, at an output amplitude.
+
+    Magnitude and phase are interpolated between the LNA's levels and held beyond them.
+    """
+    amplitudes, ratios = lna["second"]
+    magnitude = np.interp(amplitude, amplitudes, np.abs(ratios))
+    angle = np.interp(amplitude, amplitudes, np.unwrap(np.angle(ratios)))
+    return complex(magnitude * np.exp(1j * angle))
+
+
 MIXER_COLUMNS = (
-    "emf", "vin", "ifi", "ifq", "gatei", "gateq", "casi", "casq", "quadi", "quadq", "outi", "outq",
+    "emf", "vin", "vincm", "ifi", "ifq", "gatei", "gateq", "casi", "casq", "quadi", "quadq", "outi", "outq",
     "vifdc", "iifdc",
 )
 
 
-def run_mixer(run_dir, common, probe, thevenin, z_ratio, level, label):
-    """One mixer transient: its RF and IF phasors and IF DC levels over the last IF period."""
+def run_mixer(run_dir, common, probe, thevenin, z_ratio, transfer, lna, level, label):
+    """One mixer transient: its RF and IF phasors and IF DC levels over the last IF period.
+
+    The second harmonic's EMF is set so that the mixer inputs see what the LNA's output holds
+    at this level, through the source's transfers at the RF and at twice it (run_noise).
+    """
     amplitude = level * z_ratio / 2
+    expected = transfer["rf"] * (-2j * amplitude)
+    wanted = lna_second(lna, abs(expected)) * expected**2
+    second = wanted / transfer["cm"]
     name = f"mixer_{label}"
     deck = MIXER_DECK.format(
         common=common, probe_mixer=probe, label=label, amplitude=amplitude, negative=-amplitude,
+        second=abs(second), second_phase=math.degrees(np.angle(second)) + 90,
         references=LNA_REFERENCES, output=f"{name}.txt", **thevenin,
     )
     simulate(run_dir, name, deck, {"tran_plot": "tran"})
@@ -578,6 +576,8 @@ def run_mixer(run_dir, common, probe, thevenin, z_ratio, level, label):
 
     rf = {key: phasor(time, record[key], F_RF, start, stop)
           for key in ("vin", "gatei", "gateq", "casi", "casq", "quadi", "quadq")}
+    seen = phasor(time, record["vincm"], 2 * F_RF, start, stop)
+    target = lna_second(lna, abs(rf["vin"])) * rf["vin"] ** 2
     intermediate = {key: phasor(time, record[key], F_IF, start, stop)
                     for key in ("ifi", "ifq", "outi", "outq")}
     window = (time >= start) & (time <= stop)
@@ -586,7 +586,7 @@ def run_mixer(run_dir, common, probe, thevenin, z_ratio, level, label):
     for key, value in {**rf, **intermediate}.items():
         if not math.isfinite(abs(value)) or abs(value) == 0:
             raise BenchError(f"{name}: no tone on {key}")
-    return {"rf": rf, "if": intermediate, "dc": dc}
+    return {"rf": rf, "if": intermediate, "dc": dc, "second_error": abs(seen / target - 1)}
 
 
 def mixer_parameters(run, path):
@@ -612,9 +612,11 @@ def mixer_parameters(run, path):
 
 def run_noise(run_dir, common, thevenin):
     deck = NOISE_DECK.format(
-        common=common, root=ROOT, frequency=F_NOISE, references=LNA_REFERENCES, **thevenin
+        common=common, root=ROOT, frequency=F_NOISE, second_frequency=2 * F_RF,
+        references=LNA_REFERENCES, **thevenin
     )
-    log = simulate(run_dir, "noise", deck, {"op_plot": "op", "ac_plot": "ac", "noise_plot": "noise"})
+    plots = {"op_plot": "op", "ac_plot": "ac", "cm_plot": "ac", "noise_plot": "noise"}
+    log = simulate(run_dir, "noise", deck, plots)
     if "Transient op started" in log:
         raise BenchError("noise: the operating point needed ngspice's transient fallback (noise.log)")
 
@@ -624,17 +626,40 @@ def run_noise(run_dir, common, thevenin):
     onoise = echoed(log, "onoise", "noise")
     ac = read_complex(run_dir / "noise_ac.txt", ("vin", "out"))
     through = abs(complex(ac["out"][0])) / abs(complex(ac["vin"][0]))
-    return (onoise / through) ** 2
+
+    # EMF to mixer inputs: differential at the RF from 1 V, common mode at twice it from 0.5 V
+    common_mode = read_complex(run_dir / "noise_cm.txt", ("vincm",))
+    transfer = {"rf": complex(ac["vin"][0]), "cm": complex(common_mode["vincm"][0]) / 0.5}
+    return (onoise / through) ** 2, transfer
 
 
-def run_chain(run_dir, common):
-    deck = CHAIN_DECK.format(common=common, root=ROOT, half=CHAIN_VEMF / 2, negative=-CHAIN_VEMF / 2)
-    simulate(run_dir, "chain", deck, {"tran_plot": "tran"})
-    record = read_record(run_dir / "chain.txt", ("emf", "ifi", "ifq", "rfo"))
+def chain_deck(common, vemf, output):
+    """The chain bench's own deck at another source EMF, its includes taken from this run."""
+    lines = (ROOT / "benches" / "chain.sp").read_text().splitlines()
+    includes = [index for index, line in enumerate(lines) if line.lower().startswith(".include")]
+    emf = [index for index, line in enumerate(lines) if re.match(r"\.param\s+vemf\s*=", line, re.I)]
+    writes = [index for index, line in enumerate(lines) if line.split()[:2] == ["wrdata", "if.txt"]]
+    if not includes or len(emf) != 1 or len(writes) != 1:
+        raise BenchError("benches/chain.sp no longer has its includes, one vemf and one wrdata if.txt")
+    lines[emf[0]] = f".param vemf={vemf:.6e}"
+    lines[writes[0]] = lines[writes[0]].replace("if.txt", output, 1)
+    head = common.rstrip("\n").splitlines() + [f".include {ROOT}/cells/purebandfront.spice"]
+    body = [line for index, line in enumerate(lines) if index not in includes]
+    return "\n".join(body[:1] + head + body[1:]) + "\n"
+
+
+def run_chain(run_dir, common, vemf, label):
+    """One chain transient: gains, stage split and the IF common mode of both outputs."""
+    name = f"chain_{label}"
+    log = simulate(run_dir, name, chain_deck(common, vemf, f"{name}.txt"), {})
+    common_mode = re.findall(r"^if_cm_v = (\S+)", log, re.M)
+    if len(common_mode) != 2:
+        raise BenchError(f"{name}: if_cm_v printed {len(common_mode)} times, not twice ({name}.log)")
+    record = read_record(run_dir / f"{name}.txt", ("emf", "ifi", "ifq", "rfo"))
     try:
-        return measure(record), stage_split(record)
-    except ExtractionError as error:
-        raise BenchError(f"chain: {error}") from None
+        return measure(record), stage_split(record), max(float(value) for value in common_mode)
+    except (ExtractionError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 # Model
@@ -674,12 +699,17 @@ def build(header, netlist_path, run_dir, temperature):
     thevenin = thevenin_elements(lna["z_lna_side"])
     z_ratio = abs(2 * lna["z_lna_side"] / lna["z_load"])
 
+    # noise, and the source's transfers to the mixer inputs
+    mixer_noise, transfer = run_noise(run_dir, common, thevenin)
+
     # mixers and LO core
     probe = probe_mixer(netlist)
-    small = run_mixer(run_dir, common, probe, thevenin, z_ratio, MIXER_SMALL_V, "small")
-    large = [
-        run_mixer(run_dir, common, probe, thevenin, z_ratio, level, f"large{index}")
-        for index, level in enumerate(MIXER_LARGE_V)
+    small, *large = [
+        run_mixer(run_dir, common, probe, thevenin, z_ratio, transfer, lna, level, label)
+        for level, label in zip(
+            (MIXER_SMALL_V, *MIXER_LARGE_V),
+            ["small", *[f"large{index}" for index in range(len(MIXER_LARGE_V))]],
+        )
     ]
     mixers = {path: mixer_parameters(small, path) for path in ("i", "q")}
     conversion = {path: model.mixer_gain(mixers[path]) for path in mixers}
@@ -692,13 +722,12 @@ def build(header, netlist_path, run_dir, temperature):
 
     # compression, each stage fitted on its own levels
     lna_stage, lna_fit_db = model.fit_stage(*lna["levels"])
-    mixer_stages, compression, fit_errors = {}, {}, [lna_fit_db]
+    mixer_stages, compression, fit_errors = {}, {}, {"lna": lna_fit_db}
     runs = [small, *large]
     mixer_inputs = [abs(run["rf"]["vin"]) for run in runs]
     for path in ("i", "q"):
         outputs = [abs(run["if"][f"if{path}"]) for run in runs]
-        mixer_stages[path], fit_db = model.fit_stage(mixer_inputs, outputs)
-        fit_errors.append(fit_db)
+        mixer_stages[path], fit_errors[f"mixer_{path}"] = model.fit_stage(mixer_inputs, outputs)
         amplitude = model.input_compression([lna_stage, mixer_stages[path]], max(lna["levels"][0]))
         if lna_stage(amplitude) > max(mixer_inputs):
             raise BenchError(
@@ -709,24 +738,63 @@ def build(header, netlist_path, run_dir, temperature):
     _, ip1db = model.lowest(compression)
 
     # noise, Friis with the quads held in one state for the mixer's own noise
-    mixer_noise = run_noise(run_dir, common, thevenin)
     kelvin = temperature + 273.15
     if_noise = 4 * model.BOLTZMANN * kelvin * 2 * model.if_load(mixers["i"]).real
     noise_factor = model.dsb_noise_factor(
         lna["nf_db"], model_lna_gain / 2, mixer_noise, if_noise, conversion["i"]
     )
 
-    # the whole chain, for comparison
-    chain, split = run_chain(run_dir, common)
+    # IF common mode against the input, and where it leaves the project's range
+    common_mode, common_mode_fit_v = model.fit_level(mixer_inputs, [run["dc"]["vifdc"] for run in runs])
+    top = max(lna["levels"][0])
+    while lna_stage(top) > max(mixer_inputs):
+        top *= 0.99
+    leaves = [
+        model.level_crossing(lna_stage, common_mode, bound, top) for bound in IF_COMMON_MODE_V
+    ]
+    leaves = [amplitude for amplitude in leaves if amplitude is not None]
+    if not leaves:
+        raise BenchError(f"the IF common mode stays within {IF_COMMON_MODE_V} V up to the largest mixer level")
+    common_mode_limit = model.available_power_dbm(min(leaves))
+
+    # the whole chain, small and near the model's own 1 dB point
+    chain, split, chain_common_mode = run_chain(run_dir, common, CHAIN_VEMF, "small")
     model_db = {
         path: model.db20(model_lna_gain) + model.db20(conversion[path]) for path in ("i", "q")
     }
     chain_db = {"i": chain.gain_i_db, "q": chain.gain_q_db}
     _, gain_error = model.worst_gain_error(model_db, chain_db)
 
+    large_half_emf = 10 ** (ip1db / 20) * math.sqrt(2e-3 * model.R_SOURCE)
+    chain_large, split_large, large_common_mode = run_chain(
+        run_dir, common, 2 * large_half_emf, "large"
+    )
+    model_drop = {
+        path: model.gain_drop_db([lna_stage, mixer_stages[path]], large_half_emf) for path in ("i", "q")
+    }
+    chain_drop = {
+        "i": chain.gain_i_db - chain_large.gain_i_db, "q": chain.gain_q_db - chain_large.gain_q_db
+    }
+    _, compression_error = model.worst_gain_error(model_drop, chain_drop)
+
     figures = [
         ("gain_error_db", gain_error),
         ("ip1db_dbm", ip1db),
+        ("compression_error_db", compression_error),
+        ("compression_input_dbm", model.available_power_dbm(large_half_emf)),
+        ("model_drop_i_db", model_drop["i"]),
+        ("model_drop_q_db", model_drop["q"]),
+        ("chain_drop_i_db", chain_drop["i"]),
+        ("chain_drop_q_db", chain_drop["q"]),
+        ("model_lna_drop_db", model.gain_drop_db([lna_stage], large_half_emf)),
+        ("chain_lna_drop_db", split.lna_gain_db - split_large.lna_gain_db),
+        ("chain_gain_large_i_db", chain_large.gain_i_db),
+        ("chain_if_cm_v", chain_common_mode),
+        ("chain_if_cm_large_v", large_common_mode),
+        ("model_if_cm_large_v", float(common_mode(lna_stage(large_half_emf)))),
+        ("if_cm_limit_dbm", common_mode_limit),
+        ("if_cm_fit_error_v", common_mode_fit_v),
+        ("mixer_second_error", max(run["second_error"] for run in runs)),
         ("dsb_nf_db", 10 * math.log10(noise_factor)),
         ("model_gain_i_db", model_db["i"]),
         ("model_gain_q_db", model_db["q"]),
@@ -780,7 +848,8 @@ def build(header, netlist_path, run_dir, temperature):
             (f"mixer_g5_{path}_per_v4", mixer_stages[path].g5),
         ]
     figures.append(("compression_top_v", max(lna["levels"][0])))
-    figures.append(("fit_error_max_db", max(fit_errors)))
+    figures += [(f"{stage}_fit_error_db", error) for stage, error in fit_errors.items()]
+    figures.append(("fit_error_max_db", max(fit_errors.values())))
     return figures
 
 

@@ -31,7 +31,7 @@ WHERE = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>
 
 # every figure that the model bench must print at each corner
 MODEL_FIGURES = ("gain_error_db", "ip1db_dbm", "dsb_nf_db", "model_gain_i_db", "model_gain_q_db",
-                 "chain_gain_i_db", "chain_gain_q_db")
+                 "chain_gain_i_db", "chain_gain_q_db", "compression_error_db")
 
 # sweeps of ``make datasheet-runs``, under SWEEPS
 GRID_TEMPS = (-40, 25, 85, 125)
@@ -52,6 +52,8 @@ PARAMETERS = {
     "conv_gain_sigma_q": ("Conversion gain sigma, Q output", ""),
     "mixer_gain": ("Mixer conversion gain", "LNA output to the I output"),
     "model_agreement": ("Model gain error", "largest over the I and Q outputs"),
+    "compression_agreement": ("Model compression error",
+                              "gain drop at the model's 1 dB point, largest over the outputs"),
     "lna_nf": ("LNA noise figure", "1575.42 MHz, source at 290 K"),
     "chain_nf": ("Noise figure, DSB, whole chain", "white noise, an estimate from .noise"),
     "s11": ("Input reflection S11", "1570 to 1581 MHz, 100 ohm differential, pin model"),
@@ -501,6 +503,24 @@ STAGE_FIGURES = ("lna_g1", "lna_g3_per_v2", "lna_g5_per_v4",
                  "mixer_g1_i", "mixer_g3_i_per_v2", "mixer_g5_i_per_v4")
 IF_LOAD_OHM = 10e3
 
+# the two chain transients of the model bench: the chain bench's own EMF and the large one
+CHAIN_SMALL_DBM = 10 * math.log10(2e-3 ** 2 / (8 * 100) / 1e-3)
+CHAIN_FIGURES = ("chain_gain_i_db", "chain_gain_large_i_db", "compression_input_dbm",
+                 "chain_if_cm_large_v", "model_if_cm_large_v", "if_cm_limit_dbm")
+
+
+def chain_points(parameters):
+    """Input power, I output power into 10 kohm and gain change of the chain transients at tt."""
+    absent = [name for name in CHAIN_FIGURES if name not in parameters]
+    if absent:
+        raise DatasheetError(f"model bench at tt printed no {', '.join(absent)}, so no compression plot")
+    input_dbm = np.array([CHAIN_SMALL_DBM, parameters["compression_input_dbm"]])
+    gain_db = np.array([parameters["chain_gain_i_db"], parameters["chain_gain_large_i_db"]])
+    half_emf = np.sqrt(2 * 100 * 1e-3 * 10 ** (input_dbm / 10))
+    output = half_emf * 10 ** (gain_db / 20)
+    output_dbm = 10 * np.log10(output ** 2 / (2 * IF_LOAD_OHM) / 1e-3)
+    return input_dbm, output_dbm, gain_db - gain_db[0]
+
 
 def compression(parameters):
     """Available input power, I output power into the 10 kohm load and the 1 dB point, from
@@ -528,8 +548,9 @@ def compression(parameters):
                              f"the model bench's ip1db_i_dbm of {parameters['ip1db_i_dbm']:.2f} dBm")
 
     # The odd-order fits turn over outside their levels, so the curve stops at 3 dB of
-    # compression, or earlier where the output stops rising.
-    amplitude = np.geomspace(top * 1e-2, top, 201)
+    # compression, or earlier where the output stops rising. It starts at the small chain run.
+    amplitude = np.geomspace(min(top * 1e-2, math.sqrt(2 * 100 * 1e-3 * 10 ** (CHAIN_SMALL_DBM / 10))),
+                             top, 201)
     output = mixer(lna(amplitude))
     change = 20 * np.log10(np.abs(output / (lna.gain * mixer.gain * amplitude)))
     keep = np.cumprod((output > 0) & (change > -3) & (np.diff(output, prepend=0) > 0)).astype(bool)
@@ -542,19 +563,22 @@ def compression(parameters):
     return input_dbm, output_dbm, linear, point
 
 
-def plot_compression(curve, path):
+def plot_compression(curve, points, path):
     input_dbm, output_dbm, linear, p1db = curve
+    chain_dbm, chain_output_dbm, chain_change = points
     plt, fig, (top, bottom) = figure(2)
-    top.plot(input_dbm, output_dbm, label="model")
+    line, = top.plot(input_dbm, output_dbm, label="model")
     top.plot(input_dbm, linear, ":", color="0.5", label="small-signal line")
+    top.plot(chain_dbm, chain_output_dbm, "o", color=line.get_color(), label="chain on transistors")
     bottom.plot(input_dbm, output_dbm - linear)
+    bottom.plot(chain_dbm, chain_change, "o", color=line.get_color())
     bottom.axhline(-1, color="0.6", linewidth=0.8)
     for axes in (top, bottom):
         axes.axvline(p1db, color="k", linewidth=0.8)
     top.set_ylabel("I output into\n10 kohm (dBm)")
     bottom.set_ylabel("Gain change (dB)")
     bottom.set_xlabel("Available power at the pin (dBm)")
-    top.set_title(f"Input compression at tt, from the model: 1 dB point {p1db:.1f} dBm")
+    top.set_title(f"Input compression at tt, model and transistors: model 1 dB point {p1db:.1f} dBm")
     top.legend(fontsize=8)
     save(plt, fig, path)
 
@@ -667,6 +691,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     draws = irr_draws(values)
     irr_limit = next(row["min"] for row in rows if row["name"] == "image_rejection")
     curve = compression(models[TYPICAL])
+    points = chain_points(models[TYPICAL])
     if not (doc / LAYOUT).is_file():
         raise DatasheetError(f"{doc / LAYOUT} is missing; make layout-plot draws it")
     if "f_if_pole_i_mhz" not in models[TYPICAL]:
@@ -679,6 +704,13 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     startup = values["bias_startup"].values
     powerdown = values["powerdown_current"].values
     model_errors = [figures["gain_error_db"] for figures in models.values()]
+    compression_errors = [figures["compression_error_db"] for figures in models.values()]
+    chain_source = netlist_source(run, "model")
+    if models[TYPICAL]["if_cm_limit_dbm"] < models[TYPICAL]["compression_input_dbm"]:
+        common_mode_note = ("The common mode therefore leaves the range below the 1 dB point, and a "
+                            "direct-coupled next stage must accept it up to there.")
+    else:
+        common_mode_note = "The common mode therefore stays within the range up to the 1 dB point."
     grid_errors = [abs(point[1] - point[3]) for points in grid.values() for point in points]
     pole = min(figures["if_pole_mhz"] for figures in if_figures.values())
     droop = max(if_droop(found) for found in response.values())
@@ -695,7 +727,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     plot_lna(lna, doc / PLOTS["lna"])
     plot_if(response, doc / PLOTS["if"])
     plot_irr(draws, irr_limit, doc / PLOTS["irr"])
-    plot_compression(curve, doc / PLOTS["compression"])
+    plot_compression(curve, points, doc / PLOTS["compression"])
 
     if verdict is None:
         origin = (f"the run ``signoff sim {config}`` in {run} ({name}) at {joined(covered)} alone, "
@@ -793,10 +825,23 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
         paragraph(
             "Power of the I output into its 10 kohm load against the available power at the pin,",
             "and its departure from the small-signal line, from the front-end model's two",
-            "odd-order stages (LNA and mixer) fitted at tt. The curve stops at 3 dB of",
-            "compression or at the largest level that the fits saw, because the fitted",
-            f"polynomials turn over beyond. The 1 dB point of the I output is {curve[3]:.1f} dBm.",
+            "odd-order stages (LNA and mixer) fitted at tt (line). The mixer's levels are run",
+            "with the LNA's common-mode second harmonic at its inputs, because the",
+            "pseudo-differential transconductors mix it with the fundamental and lose gain to it.",
+            "The curve stops at 3 dB of compression or at the largest level that the fits saw,",
+            "because the fitted polynomials turn over beyond. The points are the model bench's",
+            f"two transients of the whole chain on transistors ({chain_source}), at",
+            f"{CHAIN_SMALL_DBM:.0f} dBm and at the model's own 1 dB point, where the chain's gain",
+            f"has fallen by {-points[2][1]:.2f} dB. The 1 dB point of the I output is",
+            f"{curve[3]:.1f} dBm, and the model's gain drop there differs from the chain's by at",
+            f"most {max(compression_errors):.2f} dB at the corners of the run.",
             "Plot by purebandfront/datasheet.py."), "",
+        paragraph(
+            "The IF common mode rises with the input, because the quad switches rectify the RF",
+            "at their sources. From the model's fit of the mixer runs' IF DC level, it leaves",
+            f"0.25 to 0.8 V at {models[TYPICAL]['if_cm_limit_dbm']:.1f} dBm at tt. At the model's",
+            f"1 dB point the model gives {models[TYPICAL]['model_if_cm_large_v']:.2f} V and the",
+            f"chain {models[TYPICAL]['chain_if_cm_large_v']:.2f} V.", common_mode_note), "",
         *heading("Layout of the LO core"),
         f".. image:: {LAYOUT}", "",
         "The drawn LO core. Picture by layout/plot.py (``make layout-plot``).", "",

@@ -233,39 +233,40 @@ class OddStage:
         return x * (self.g1 + self.g3 * x**2 + self.g5 * x**4)
 
 
-FIT_TOLERANCE_DB = 0.5
+# A fit is refused when it misses one of its own levels by more than this, which keeps its
+# share of the compression figure well inside the 0.5 dB that the model is held to.
+FIT_TOLERANCE_DB = 0.1
+FIT_LEVELS = 5
 
 
-def fit_stage(amplitude_in, amplitude_out):
+def fit_stage(amplitude_in, amplitude_out, order=5, tolerance_db=FIT_TOLERANCE_DB):
     """Fit an odd-order stage to its output amplitude against its input amplitude.
 
-    The gain y/x is a polynomial in x^2. It passes exactly through the smallest level, which
-    sets the small-signal gain, and g3 and g5 are fitted to the others, weighted so that every
-    level counts in relative terms. Three levels fix the stage exactly. The fit is refused when
-    it misses a level by more than FIT_TOLERANCE_DB.
+    The gain y/x is a polynomial in x^2 up to x^(order - 1), fitted over every level by least
+    squares, weighted so that every level counts in relative terms. At least FIT_LEVELS levels
+    are needed, two more than the coefficients, so the fit can miss. It is refused when it
+    misses a level by more than tolerance_db. Returns the stage and its worst miss in dB.
     """
+    if order not in (1, 3, 5):
+        raise ModelError(f"a stage has order 1, 3 or 5, not {order}")
+    terms = (order + 1) // 2
     x = np.asarray(amplitude_in, dtype=float)
     y = np.asarray(amplitude_out, dtype=float)
-    if x.size < 3 or x.size != y.size:
-        raise ModelError("a compression fit needs at least three levels")
+    if x.size != y.size or x.size < max(FIT_LEVELS, terms + 2):
+        raise ModelError(f"a compression fit needs at least {max(FIT_LEVELS, terms + 2)} levels")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x <= 0) or np.any(y <= 0):
         raise ModelError("a compression level is not a positive finite amplitude")
     if np.unique(x).size != x.size:
         raise ModelError("two compression levels have the same input amplitude")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
 
     gain = y / x
     square = x**2
-    weight = 1 / gain[1:]
-    basis = np.column_stack([square[1:] - square[0], square[1:] ** 2 - square[0] ** 2])
-    coefficients, _, rank, _ = np.linalg.lstsq(
-        basis * weight[:, None], (gain[1:] - gain[0]) * weight, rcond=None
-    )
-    if rank < 2:
+    basis = np.column_stack([square**power for power in range(terms)])
+    weight = 1 / gain
+    coefficients, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
+    if rank < terms:
         raise ModelError("the compression levels do not fix an odd-order stage")
-    g3, g5 = (float(value) for value in coefficients)
-    stage = OddStage(float(gain[0] - g3 * square[0] - g5 * square[0] ** 2), g3, g5)
+    stage = OddStage(*[float(value) for value in coefficients], *[0.0] * (3 - terms))
     if stage.g1 <= 0:
         raise ModelError(f"the fitted small-signal gain is {stage.g1:g}")
 
@@ -273,9 +274,10 @@ def fit_stage(amplitude_in, amplitude_out):
     if np.any(fitted <= 0):
         raise ModelError("the fitted stage gives no output at a measured level")
     worst_db = float(np.max(np.abs(20 * np.log10(fitted / y))))
-    if worst_db > FIT_TOLERANCE_DB:
+    if worst_db > tolerance_db:
         raise ModelError(
-            f"the compression fit misses a level by {worst_db:.2f} dB (at most {FIT_TOLERANCE_DB})"
+            f"the order {order} compression fit misses a level by {worst_db:.3f} dB "
+            f"(at most {tolerance_db})"
         )
     return stage, worst_db
 
@@ -312,6 +314,73 @@ def input_compression(stages, top):
     if not math.isfinite(values[below[0]]):
         raise ModelError("the fitted cascade gives no output near its 1 dB point")
     return brentq(shortfall_db, low, high, xtol=top * 1e-9, maxiter=200)
+
+
+def gain_drop_db(stages, amplitude):
+    """How far the cascade's gain at this input amplitude falls below its small-signal gain."""
+    output = amplitude
+    for stage in stages:
+        output = stage(output)
+    ratio = float(output) / (math.prod(stage.gain for stage in stages) * amplitude)
+    if ratio <= 0:
+        raise ModelError(f"the cascade gives no output at {amplitude:g} V")
+    return -20 * math.log10(ratio)
+
+
+# IF common mode
+
+@dataclass(frozen=True)
+class EvenLevel:
+    """A DC level against a tone's amplitude: c0 + c2 x^2 + c4 x^4."""
+
+    c0: float
+    c2: float
+    c4: float
+
+    def __call__(self, amplitude):
+        square = np.asarray(amplitude, dtype=float) ** 2
+        return self.c0 + self.c2 * square + self.c4 * square**2
+
+
+LEVEL_TOLERANCE_V = 0.02
+
+
+def fit_level(amplitude, level, tolerance_v=LEVEL_TOLERANCE_V):
+    """Fit an even-order DC level to its values at FIT_LEVELS or more tone amplitudes.
+
+    Refused when it misses a level by more than tolerance_v. Returns the fit and its worst miss.
+    """
+    x = np.asarray(amplitude, dtype=float)
+    y = np.asarray(level, dtype=float)
+    if x.size != y.size or x.size < FIT_LEVELS:
+        raise ModelError(f"a level fit needs at least {FIT_LEVELS} levels")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x < 0):
+        raise ModelError("a level is not finite or its amplitude is negative")
+    basis = np.column_stack([x ** (2 * power) for power in range(3)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < 3:
+        raise ModelError("the amplitudes do not fix an even-order level")
+    fit = EvenLevel(*(float(value) for value in coefficients))
+    worst = float(np.max(np.abs(fit(x) - y)))
+    if worst > tolerance_v:
+        raise ModelError(f"the level fit misses a level by {worst * 1e3:.1f} mV (at most {tolerance_v * 1e3:g})")
+    return fit, worst
+
+
+def level_crossing(stage, level, bound, top):
+    """Lowest input amplitude under top where level(stage(x)) reaches bound, or None."""
+    def distance(amplitude):
+        return float(level(stage(amplitude))) - bound
+
+    grid = np.geomspace(top * 1e-3, top, COMPRESSION_GRID)
+    values = np.array([distance(amplitude) for amplitude in grid])
+    side = np.sign(values[0])
+    if side == 0:
+        return float(grid[0])
+    crossed = np.flatnonzero(np.sign(values) != side)
+    if not crossed.size:
+        return None
+    return brentq(distance, grid[crossed[0] - 1], grid[crossed[0]], xtol=top * 1e-9, maxiter=200)
 
 
 def available_power_dbm(half_emf_amplitude):

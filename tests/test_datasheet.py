@@ -110,7 +110,11 @@ def test_sources_and_run_are_named(case):
     assert table_row(text, "LNA noise figure")[-1] == "schematic"
     assert table_row(text, "Model gain error")[-1] == "model"
     assert "whose verdict was SIGNOFF OPEN" in words
-    assert "The 1 dB point of the I output is -15.8 dBm." in words
+    assert ("The 1 dB point of the I output is -15.8 dBm, and the model's gain drop there differs "
+            "from the chain's by at most 0.12 dB") in words
+    assert "the chain's gain has fallen by 1.10 dB" in words
+    assert "it leaves 0.25 to 0.8 V at -22.4 dBm at tt" in words
+    assert "leaves the range below the 1 dB point" in words
     assert "``gm_rref``: gm times Rref moves" in words
     for name in datasheet.PLOTS.values():
         size = (case / "doc" / name).stat().st_size
@@ -149,6 +153,26 @@ def test_missing_stage_figure_fails(case):
     log = case / "run/spec/model/tt/command.log"
     log.write_text(log.read_text().replace("mixer_g3_i_per_v2 = -1.0\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="printed no mixer_g3_i_per_v2"):
+        generate(case)
+
+
+def test_chain_points_at_both_levels():
+    figures = {"chain_gain_i_db": 29.8, "chain_gain_large_i_db": 28.7,
+               "compression_input_dbm": -16.0, "chain_if_cm_large_v": 0.9,
+               "model_if_cm_large_v": 0.9, "if_cm_limit_dbm": -22.0}
+    input_dbm, output_dbm, change = datasheet.chain_points(figures)
+    # 2 mV of EMF from 100 ohm is -53 dBm, and 29.8 dB of gain on its 1 mV half EMF gives
+    # 30.9 mV peak, -43.2 dBm into 10 kohm
+    assert input_dbm[0] == pytest.approx(-53.01, abs=0.01)
+    assert output_dbm[0] == pytest.approx(-43.21, abs=0.01)
+    assert output_dbm[1] - output_dbm[0] == pytest.approx(37.01 - 1.1, abs=0.01)
+    assert list(change) == pytest.approx([0.0, -1.1])
+
+
+def test_missing_chain_figure_fails(case):
+    log = case / "run/spec/model/tt/command.log"
+    log.write_text(log.read_text().replace("chain_gain_large_i_db = 28.70\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="printed no chain_gain_large_i_db"):
         generate(case)
 
 

@@ -46,12 +46,65 @@ def test_known_stage_recovered():
     assert abs(model.db20(found / expected)) < 0.1
 
 
-def test_known_stage_from_three_levels_in_any_order():
-    x = np.array([0.15, 0.004, 0.06])
+def test_known_stage_from_five_levels_in_any_order():
+    x = np.array([0.15, 0.004, 0.06, 0.1, 0.03])
     fitted, _ = model.fit_stage(x, STAGE(x))
     assert abs(model.db20(fitted.gain / STAGE.gain)) < 0.1
     found = model.input_compression([fitted], top=0.15)
     assert abs(model.db20(found / one_db_input(STAGE))) < 0.1
+
+
+def test_three_levels_are_refused():
+    x = np.array([0.004, 0.06, 0.15])
+    with pytest.raises(model.ModelError):
+        model.fit_stage(x, STAGE(x))
+
+
+# This stage expands by 0.27 dB before its fifth-order term compresses it by 0.46 dB. A
+# third-order fit misses its levels by 0.25 dB, while the fifth-order fit describes it exactly.
+FIFTH = model.OddStage(7.0, 60.0, -4000.0)
+FIFTH_LEVELS = np.array([0.01, 0.05, 0.08, 0.11, 0.14])
+
+
+def test_fifth_order_stage_fitted_to_third_order_is_refused():
+    with pytest.raises(model.ModelError, match="misses a level"):
+        model.fit_stage(FIFTH_LEVELS, FIFTH(FIFTH_LEVELS), order=3)
+
+
+def test_fifth_order_stage_fitted_to_fifth_order_passes():
+    fitted, worst_db = model.fit_stage(FIFTH_LEVELS, FIFTH(FIFTH_LEVELS), order=5)
+    assert worst_db < 1e-6
+    assert fitted.g5 == pytest.approx(-4000.0, rel=1e-6)
+
+
+def test_third_order_stage_fitted_to_third_order_passes():
+    stage = model.OddStage(7.0, -40.0, 0.0)
+    fitted, worst_db = model.fit_stage(FIFTH_LEVELS, stage(FIFTH_LEVELS), order=3)
+    assert worst_db < 1e-6
+    assert fitted.g3 == pytest.approx(-40.0, rel=1e-6)
+    assert fitted.g5 == 0.0
+
+
+def test_gain_drop_of_a_known_stage():
+    x = one_db_input(STAGE)
+    assert model.gain_drop_db([STAGE], x) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_even_level_fit_and_its_crossing():
+    level = model.EvenLevel(0.48, 5.0, -2.0)
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    fitted, worst = model.fit_level(x, level(x))
+    assert worst < 1e-9
+    stage = model.OddStage(7.0, 0.0, 0.0)
+    crossing = model.level_crossing(stage, fitted, 0.8, top=0.6 / 7.0)
+    assert float(level(7.0 * crossing)) == pytest.approx(0.8, abs=1e-6)
+    assert model.level_crossing(stage, fitted, 3.0, top=0.6 / 7.0) is None
+
+
+def test_level_that_misses_is_refused():
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    with pytest.raises(model.ModelError):
+        model.fit_level(x, np.array([0.48, 0.6, 0.5, 0.9, 0.7]))
 
 
 def test_soft_limiter_recovered_within_its_levels():

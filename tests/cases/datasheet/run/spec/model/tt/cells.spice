@@ -1,0 +1,1 @@
+* lo_core, extracted by the project
