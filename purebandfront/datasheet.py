@@ -578,7 +578,7 @@ def plot_compression(curve, points, path):
     top.set_ylabel("I output into\n10 kohm (dBm)")
     bottom.set_ylabel("Gain change (dB)")
     bottom.set_xlabel("Available power at the pin (dBm)")
-    top.set_title(f"Input compression at tt, model and transistors: model 1 dB point {p1db:.1f} dBm")
+    top.set_title(f"Input compression at tt, model 1 dB point {p1db:.1f} dBm")
     top.legend(fontsize=8)
     save(plt, fig, path)
 
