@@ -745,7 +745,7 @@ def build(header, netlist_path, run_dir, temperature):
     )
 
     # IF common mode against the input, and where it leaves the project's range
-    common_mode, common_mode_fit_v = model.fit_level(mixer_inputs, [run["dc"]["vifdc"] for run in runs])
+    common_mode = model.level_curve(mixer_inputs, [run["dc"]["vifdc"] for run in runs])
     top = max(lna["levels"][0])
     while lna_stage(top) > max(mixer_inputs):
         top *= 0.99
@@ -793,7 +793,6 @@ def build(header, netlist_path, run_dir, temperature):
         ("chain_if_cm_large_v", large_common_mode),
         ("model_if_cm_large_v", float(common_mode(lna_stage(large_half_emf)))),
         ("if_cm_limit_dbm", common_mode_limit),
-        ("if_cm_fit_error_v", common_mode_fit_v),
         ("mixer_second_error", max(run["second_error"] for run in runs)),
         ("dsb_nf_db", 10 * math.log10(noise_factor)),
         ("model_gain_i_db", model_db["i"]),

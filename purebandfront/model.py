@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, fields
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
@@ -330,41 +331,39 @@ def gain_drop_db(stages, amplitude):
 # IF common mode
 
 @dataclass(frozen=True)
-class EvenLevel:
-    """A DC level against a tone's amplitude: c0 + c2 x^2 + c4 x^4."""
+class MeasuredLevel:
+    """A DC level against a tone's amplitude, a monotone cubic through its measured values.
 
-    c0: float
-    c2: float
-    c4: float
+    Under the smallest amplitude the level is its small-signal value; above the largest it is
+    not known, and asking for it is refused.
+    """
+
+    amplitude: tuple
+    level: tuple
 
     def __call__(self, amplitude):
-        square = np.asarray(amplitude, dtype=float) ** 2
-        return self.c0 + self.c2 * square + self.c4 * square**2
+        x = np.asarray(amplitude, dtype=float)
+        if np.any(x > self.amplitude[-1] * (1 + 1e-9)):
+            raise ModelError(f"the level is asked for above its largest amplitude, {self.amplitude[-1]:g} V")
+        curve = PchipInterpolator(self.amplitude, self.level)
+        return np.where(x < self.amplitude[0], self.level[0], curve(np.clip(x, self.amplitude[0], None)))
 
 
-LEVEL_TOLERANCE_V = 0.02
+def level_curve(amplitude, level):
+    """The DC level through its values at FIT_LEVELS or more rising tone amplitudes.
 
-
-def fit_level(amplitude, level, tolerance_v=LEVEL_TOLERANCE_V):
-    """Fit an even-order DC level to its values at FIT_LEVELS or more tone amplitudes.
-
-    Refused when it misses a level by more than tolerance_v. Returns the fit and its worst miss.
+    A polynomial in the amplitude cannot follow the IF level where the switches run out of
+    headroom and it flattens (ss_hot), so the level is interpolated, not fitted.
     """
     x = np.asarray(amplitude, dtype=float)
     y = np.asarray(level, dtype=float)
     if x.size != y.size or x.size < FIT_LEVELS:
-        raise ModelError(f"a level fit needs at least {FIT_LEVELS} levels")
+        raise ModelError(f"a level curve needs at least {FIT_LEVELS} levels")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x < 0):
         raise ModelError("a level is not finite or its amplitude is negative")
-    basis = np.column_stack([x ** (2 * power) for power in range(3)])
-    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
-    if rank < 3:
-        raise ModelError("the amplitudes do not fix an even-order level")
-    fit = EvenLevel(*(float(value) for value in coefficients))
-    worst = float(np.max(np.abs(fit(x) - y)))
-    if worst > tolerance_v:
-        raise ModelError(f"the level fit misses a level by {worst * 1e3:.1f} mV (at most {tolerance_v * 1e3:g})")
-    return fit, worst
+    if np.any(np.diff(x) <= 0):
+        raise ModelError("the amplitudes of a level curve must rise")
+    return MeasuredLevel(tuple(float(v) for v in x), tuple(float(v) for v in y))
 
 
 def level_crossing(stage, level, bound, top):

@@ -90,21 +90,38 @@ def test_gain_drop_of_a_known_stage():
     assert model.gain_drop_db([STAGE], x) == pytest.approx(1.0, abs=1e-6)
 
 
-def test_even_level_fit_and_its_crossing():
-    level = model.EvenLevel(0.48, 5.0, -2.0)
+def test_level_curve_and_its_crossing():
+    def level(amplitude):
+        return 0.48 + 5.0 * amplitude**2 - 2.0 * amplitude**4
+
     x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
-    fitted, worst = model.fit_level(x, level(x))
-    assert worst < 1e-9
+    curve = model.level_curve(x, level(x))
+    assert np.allclose(curve(x), level(x))
+    assert float(curve(0.001)) == pytest.approx(level(0.008))
     stage = model.OddStage(7.0, 0.0, 0.0)
-    crossing = model.level_crossing(stage, fitted, 0.8, top=0.6 / 7.0)
-    assert float(level(7.0 * crossing)) == pytest.approx(0.8, abs=1e-6)
-    assert model.level_crossing(stage, fitted, 3.0, top=0.6 / 7.0) is None
+    crossing = model.level_crossing(stage, curve, 0.8, top=0.6 / 7.0)
+    assert float(level(7.0 * crossing)) == pytest.approx(0.8, abs=0.01)
+    assert model.level_crossing(stage, curve, 3.0, top=0.6 / 7.0) is None
 
 
-def test_level_that_misses_is_refused():
+def test_level_that_flattens_is_followed():
     x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    measured = np.array([0.482, 0.596, 0.831, 1.031, 1.170])
+    curve = model.level_curve(x, measured)
+    assert np.allclose(curve(x), measured)
+    middle = curve(np.linspace(0.008, 0.6, 50))
+    assert np.all(np.diff(middle) >= 0)
+
+
+def test_level_outside_its_amplitudes_is_refused():
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    curve = model.level_curve(x, np.array([0.48, 0.6, 0.8, 0.9, 1.0]))
     with pytest.raises(model.ModelError):
-        model.fit_level(x, np.array([0.48, 0.6, 0.5, 0.9, 0.7]))
+        curve(0.7)
+    with pytest.raises(model.ModelError):
+        model.level_curve(x[::-1], np.array([0.48, 0.6, 0.8, 0.9, 1.0]))
+    with pytest.raises(model.ModelError):
+        model.level_curve(x[:3], np.array([0.48, 0.6, 0.8]))
 
 
 def test_soft_limiter_recovered_within_its_levels():
