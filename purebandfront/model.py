@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, fields
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
@@ -233,39 +234,40 @@ class OddStage:
         return x * (self.g1 + self.g3 * x**2 + self.g5 * x**4)
 
 
-FIT_TOLERANCE_DB = 0.5
+# A fit is refused when it misses one of its own levels by more than this, which keeps its
+# share of the compression figure well inside the 0.5 dB that the model is held to.
+FIT_TOLERANCE_DB = 0.1
+FIT_LEVELS = 5
 
 
-def fit_stage(amplitude_in, amplitude_out):
+def fit_stage(amplitude_in, amplitude_out, order=5, tolerance_db=FIT_TOLERANCE_DB):
     """Fit an odd-order stage to its output amplitude against its input amplitude.
 
-    The gain y/x is a polynomial in x^2. It passes exactly through the smallest level, which
-    sets the small-signal gain, and g3 and g5 are fitted to the others, weighted so that every
-    level counts in relative terms. Three levels fix the stage exactly. The fit is refused when
-    it misses a level by more than FIT_TOLERANCE_DB.
+    The gain y/x is a polynomial in x^2 up to x^(order - 1), fitted over every level by least
+    squares, weighted so that every level counts in relative terms. At least FIT_LEVELS levels
+    are needed, two more than the coefficients, so the fit can miss. It is refused when it
+    misses a level by more than tolerance_db. Returns the stage and its worst miss in dB.
     """
+    if order not in (1, 3, 5):
+        raise ModelError(f"a stage has order 1, 3 or 5, not {order}")
+    terms = (order + 1) // 2
     x = np.asarray(amplitude_in, dtype=float)
     y = np.asarray(amplitude_out, dtype=float)
-    if x.size < 3 or x.size != y.size:
-        raise ModelError("a compression fit needs at least three levels")
+    if x.size != y.size or x.size < max(FIT_LEVELS, terms + 2):
+        raise ModelError(f"a compression fit needs at least {max(FIT_LEVELS, terms + 2)} levels")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x <= 0) or np.any(y <= 0):
         raise ModelError("a compression level is not a positive finite amplitude")
     if np.unique(x).size != x.size:
         raise ModelError("two compression levels have the same input amplitude")
-    order = np.argsort(x)
-    x, y = x[order], y[order]
 
     gain = y / x
     square = x**2
-    weight = 1 / gain[1:]
-    basis = np.column_stack([square[1:] - square[0], square[1:] ** 2 - square[0] ** 2])
-    coefficients, _, rank, _ = np.linalg.lstsq(
-        basis * weight[:, None], (gain[1:] - gain[0]) * weight, rcond=None
-    )
-    if rank < 2:
+    basis = np.column_stack([square**power for power in range(terms)])
+    weight = 1 / gain
+    coefficients, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
+    if rank < terms:
         raise ModelError("the compression levels do not fix an odd-order stage")
-    g3, g5 = (float(value) for value in coefficients)
-    stage = OddStage(float(gain[0] - g3 * square[0] - g5 * square[0] ** 2), g3, g5)
+    stage = OddStage(*[float(value) for value in coefficients], *[0.0] * (3 - terms))
     if stage.g1 <= 0:
         raise ModelError(f"the fitted small-signal gain is {stage.g1:g}")
 
@@ -273,9 +275,10 @@ def fit_stage(amplitude_in, amplitude_out):
     if np.any(fitted <= 0):
         raise ModelError("the fitted stage gives no output at a measured level")
     worst_db = float(np.max(np.abs(20 * np.log10(fitted / y))))
-    if worst_db > FIT_TOLERANCE_DB:
+    if worst_db > tolerance_db:
         raise ModelError(
-            f"the compression fit misses a level by {worst_db:.2f} dB (at most {FIT_TOLERANCE_DB})"
+            f"the order {order} compression fit misses a level by {worst_db:.3f} dB "
+            f"(at most {tolerance_db})"
         )
     return stage, worst_db
 
@@ -312,6 +315,71 @@ def input_compression(stages, top):
     if not math.isfinite(values[below[0]]):
         raise ModelError("the fitted cascade gives no output near its 1 dB point")
     return brentq(shortfall_db, low, high, xtol=top * 1e-9, maxiter=200)
+
+
+def gain_drop_db(stages, amplitude):
+    """How far the cascade's gain at this input amplitude falls below its small-signal gain."""
+    output = amplitude
+    for stage in stages:
+        output = stage(output)
+    ratio = float(output) / (math.prod(stage.gain for stage in stages) * amplitude)
+    if ratio <= 0:
+        raise ModelError(f"the cascade gives no output at {amplitude:g} V")
+    return -20 * math.log10(ratio)
+
+
+# IF common mode
+
+@dataclass(frozen=True)
+class MeasuredLevel:
+    """A DC level against a tone's amplitude, a monotone cubic through its measured values.
+
+    Under the smallest amplitude the level is its small-signal value; above the largest it is
+    not known, and asking for it is refused.
+    """
+
+    amplitude: tuple
+    level: tuple
+
+    def __call__(self, amplitude):
+        x = np.asarray(amplitude, dtype=float)
+        if np.any(x > self.amplitude[-1] * (1 + 1e-9)):
+            raise ModelError(f"the level is asked for above its largest amplitude, {self.amplitude[-1]:g} V")
+        curve = PchipInterpolator(self.amplitude, self.level)
+        return np.where(x < self.amplitude[0], self.level[0], curve(np.clip(x, self.amplitude[0], None)))
+
+
+def level_curve(amplitude, level):
+    """The DC level through its values at FIT_LEVELS or more rising tone amplitudes.
+
+    A polynomial in the amplitude cannot follow the IF level where the switches run out of
+    headroom and it flattens (ss_hot), so the level is interpolated, not fitted.
+    """
+    x = np.asarray(amplitude, dtype=float)
+    y = np.asarray(level, dtype=float)
+    if x.size != y.size or x.size < FIT_LEVELS:
+        raise ModelError(f"a level curve needs at least {FIT_LEVELS} levels")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(x < 0):
+        raise ModelError("a level is not finite or its amplitude is negative")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError("the amplitudes of a level curve must rise")
+    return MeasuredLevel(tuple(float(v) for v in x), tuple(float(v) for v in y))
+
+
+def level_crossing(stage, level, bound, top):
+    """Lowest input amplitude under top where level(stage(x)) reaches bound, or None."""
+    def distance(amplitude):
+        return float(level(stage(amplitude))) - bound
+
+    grid = np.geomspace(top * 1e-3, top, COMPRESSION_GRID)
+    values = np.array([distance(amplitude) for amplitude in grid])
+    side = np.sign(values[0])
+    if side == 0:
+        return float(grid[0])
+    crossed = np.flatnonzero(np.sign(values) != side)
+    if not crossed.size:
+        return None
+    return brentq(distance, grid[crossed[0] - 1], grid[crossed[0]], xtol=top * 1e-9, maxiter=200)
 
 
 def available_power_dbm(half_emf_amplitude):

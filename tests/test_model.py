@@ -46,12 +46,82 @@ def test_known_stage_recovered():
     assert abs(model.db20(found / expected)) < 0.1
 
 
-def test_known_stage_from_three_levels_in_any_order():
-    x = np.array([0.15, 0.004, 0.06])
+def test_known_stage_from_five_levels_in_any_order():
+    x = np.array([0.15, 0.004, 0.06, 0.1, 0.03])
     fitted, _ = model.fit_stage(x, STAGE(x))
     assert abs(model.db20(fitted.gain / STAGE.gain)) < 0.1
     found = model.input_compression([fitted], top=0.15)
     assert abs(model.db20(found / one_db_input(STAGE))) < 0.1
+
+
+def test_three_levels_are_refused():
+    x = np.array([0.004, 0.06, 0.15])
+    with pytest.raises(model.ModelError):
+        model.fit_stage(x, STAGE(x))
+
+
+# This stage expands by 0.27 dB before its fifth-order term compresses it by 0.46 dB. A
+# third-order fit misses its levels by 0.25 dB, while the fifth-order fit describes it exactly.
+FIFTH = model.OddStage(7.0, 60.0, -4000.0)
+FIFTH_LEVELS = np.array([0.01, 0.05, 0.08, 0.11, 0.14])
+
+
+def test_fifth_order_stage_fitted_to_third_order_is_refused():
+    with pytest.raises(model.ModelError, match="misses a level"):
+        model.fit_stage(FIFTH_LEVELS, FIFTH(FIFTH_LEVELS), order=3)
+
+
+def test_fifth_order_stage_fitted_to_fifth_order_passes():
+    fitted, worst_db = model.fit_stage(FIFTH_LEVELS, FIFTH(FIFTH_LEVELS), order=5)
+    assert worst_db < 1e-6
+    assert fitted.g5 == pytest.approx(-4000.0, rel=1e-6)
+
+
+def test_third_order_stage_fitted_to_third_order_passes():
+    stage = model.OddStage(7.0, -40.0, 0.0)
+    fitted, worst_db = model.fit_stage(FIFTH_LEVELS, stage(FIFTH_LEVELS), order=3)
+    assert worst_db < 1e-6
+    assert fitted.g3 == pytest.approx(-40.0, rel=1e-6)
+    assert fitted.g5 == 0.0
+
+
+def test_gain_drop_of_a_known_stage():
+    x = one_db_input(STAGE)
+    assert model.gain_drop_db([STAGE], x) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_level_curve_and_its_crossing():
+    def level(amplitude):
+        return 0.48 + 5.0 * amplitude**2 - 2.0 * amplitude**4
+
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    curve = model.level_curve(x, level(x))
+    assert np.allclose(curve(x), level(x))
+    assert float(curve(0.001)) == pytest.approx(level(0.008))
+    stage = model.OddStage(7.0, 0.0, 0.0)
+    crossing = model.level_crossing(stage, curve, 0.8, top=0.6 / 7.0)
+    assert float(level(7.0 * crossing)) == pytest.approx(0.8, abs=0.01)
+    assert model.level_crossing(stage, curve, 3.0, top=0.6 / 7.0) is None
+
+
+def test_level_that_flattens_is_followed():
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    measured = np.array([0.482, 0.596, 0.831, 1.031, 1.170])
+    curve = model.level_curve(x, measured)
+    assert np.allclose(curve(x), measured)
+    middle = curve(np.linspace(0.008, 0.6, 50))
+    assert np.all(np.diff(middle) >= 0)
+
+
+def test_level_outside_its_amplitudes_is_refused():
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.6])
+    curve = model.level_curve(x, np.array([0.48, 0.6, 0.8, 0.9, 1.0]))
+    with pytest.raises(model.ModelError):
+        curve(0.7)
+    with pytest.raises(model.ModelError):
+        model.level_curve(x[::-1], np.array([0.48, 0.6, 0.8, 0.9, 1.0]))
+    with pytest.raises(model.ModelError):
+        model.level_curve(x[:3], np.array([0.48, 0.6, 0.8]))
 
 
 def test_soft_limiter_recovered_within_its_levels():
