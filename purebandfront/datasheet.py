@@ -23,6 +23,7 @@ from .report import read_config
 
 CONFIG = Path("signoff/purebandfront.toml")
 PENDING = Path("signoff/pending")
+CROSSINGS = Path("build/crossings")
 FIELDS = ("row", "where", "value", "unit", "netlist")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 TYPICAL = "tt"
@@ -666,7 +667,23 @@ def largest_at(values):
     return max(values, key=lambda corner: max(values[corner]))
 
 
-def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
+PASSIVE_CROSSINGS = ("tt_high_rc", "tt_low_rc")
+
+
+def supply_over_passives(crossings):
+    """Largest supply current at tt process, 1.8 V and 27 C over the passives' corners, and where."""
+    values = read_values(Path(crossings) / "spec" / "values.csv")
+    found = values.get("supply_current")
+    if found is None:
+        raise DatasheetError(f"{crossings} holds no supply_current")
+    missing = [corner for corner in PASSIVE_CROSSINGS if corner not in found.values]
+    if missing:
+        raise DatasheetError(f"{crossings} has no supply_current at {', '.join(missing)}")
+    where = max(PASSIVE_CROSSINGS, key=lambda corner: max(found.values[corner]))
+    return max(found.values[where]), where
+
+
+def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS):
     rows, corners = read_config(config)
     if tuple(corners) != CORNERS:
         raise DatasheetError(f"{config} has corners {corners}, not {list(CORNERS)}")
@@ -681,6 +698,8 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
     models = model_figures(run, covered)
     table_lines, gain_spread = electrical(rows, values, run, covered)
     items = read_pending(pending)
+    supply_max, supply_where = supply_over_passives(crossings)
+    supply_typical = values["supply_current"].values["tt"][0]
 
     # every input read before any file is written
     grid = gain_grid(sweeps / "model")
@@ -782,6 +801,11 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING):
         paragraph(
             f"The gain spread over the corners, highest less lowest, is {gain_spread:.2f} dB",
             "against the specification's 4 dB."), "",
+        paragraph(
+            f"The supply current at tt, 1.8 V and 27 C is {supply_typical:.2f} mA with typical",
+            f"passives and {supply_max:.2f} mA at most over the passives' corners ({supply_where},",
+            f"from ``make crossings`` in {crossings}). The specification's 25 mA holds at typical",
+            "passives, where it is set."), "",
         *heading("Power-down and start-up"),
         paragraph(
             f"With EN low the supply current is leakage alone, {min_max(powerdown, 'uA')} over",
@@ -869,9 +893,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if len(argv) > 3:
-            raise DatasheetError("usage: python3 -m purebandfront.datasheet [RUN [SWEEPS [DOC]]]")
+            raise DatasheetError("usage: python3 -m purebandfront.datasheet [RUN [SWEEPS [DOC]]]; the supply over the passives comes from build/crossings")
         run, sweeps, doc = [*argv, *["build/signoff/purebandfront", "build/datasheet", "doc"][len(argv):]]
-        name = write(Path(run), Path(sweeps), Path(doc))
+        name = write(Path(run), Path(sweeps), Path(doc), crossings=Path(CROSSINGS))
         print(f"datasheet: {Path(doc) / 'datasheet.rst'} from {run} ({name})")
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

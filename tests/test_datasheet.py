@@ -63,7 +63,8 @@ def case(tmp_path):
 
 def generate(case):
     datasheet.write(case / "run", case / "sweeps", case / "doc",
-                    config=CASE / "config.toml", pending=CASE / "pending")
+                    config=CASE / "config.toml", pending=CASE / "pending",
+                    crossings=CASE / "crossings")
     return (case / "doc/datasheet.rst").read_text()
 
 
@@ -204,3 +205,18 @@ def test_without_the_model_module_fails(case, monkeypatch):
 def test_main_fails_plainly(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "none"), str(tmp_path), str(tmp_path)]) == 2
     assert "datasheet:" in capsys.readouterr().err
+
+
+def test_supply_over_the_passives_from_the_crossings(case):
+    text = " ".join(generate(case).split())
+    assert "27.45 mA at most over the passives' corners (tt_low_rc," in text
+
+
+def test_crossings_without_both_passive_corners_are_refused(case, tmp_path):
+    crossings = tmp_path / "crossings"
+    (crossings / "spec").mkdir(parents=True)
+    (crossings / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nsupply_current,tt_high_rc,21.19,mA,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(case / "run", case / "sweeps", case / "doc",
+                        config=CASE / "config.toml", pending=CASE / "pending", crossings=crossings)
