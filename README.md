@@ -260,8 +260,8 @@ schematic and sits beside the drawn core:
 ## CPU time
 
 `bash .ci/run` on a fresh clone of commit f1f8179 (CI=true, an empty HOME, 8 cores) took
-29 min 37 s of wall time, from its start and end times, while three other jobs of one thread
-each shared the machine; its CPU time was not measured. The run before it, on commit d86929d
+29 min 37 s of wall time, from its start and end times, while other bench runs of up to six
+threads in all shared the machine; its CPU time was not measured. The run before it, on commit d86929d
 with the machine to itself, took 22 min 54 s. The venv and the Python tests take about 1
 minute and signoff/lo_core.toml about 5 minutes (DRC, LVS, extraction, five lo runs on
 Magic's netlist of the drawing and the layout fault). The rest goes to
