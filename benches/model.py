@@ -33,10 +33,13 @@ LNA_LEVELS_DBM = (-30.0, -24.0, -18.0, -12.0, -6.0)
 LNA_TSTOP = 50e-9
 LNA_WINDOW_PERIODS = 25
 
-# mixer input, differential peak volts: the small level gives the gain, and all five the fit,
+# mixer input, differential peak volts: the small level gives the gain, and all six the fit,
 # which reaches past the mixer's own 1 dB point near 0.45 V
 MIXER_SMALL_V = 0.008
-MIXER_LARGE_V = (0.15, 0.3, 0.45, 0.6)
+MIXER_LARGE_V = (0.15, 0.3, 0.45, 0.525, 0.6)
+# At ss_cold a fifth-order mixer missed its 0.6 V level by 0.15 dB, so the mixer takes seventh
+# order on its six levels
+MIXER_ORDER = 7
 
 # source EMF of the small chain run, as in the chain bench
 CHAIN_VEMF = 2e-3
@@ -721,13 +724,20 @@ def build(header, netlist_path, run_dir, temperature):
     iq = model.iq_error(conversion["i"], conversion["q"], iq_run.phase_error_deg)
 
     # compression, each stage fitted on its own levels
-    lna_stage, lna_fit_db = model.fit_stage(*lna["levels"])
+    try:
+        lna_stage, lna_fit_db = model.fit_stage(*lna["levels"])
+    except model.ModelError as error:
+        raise BenchError(f"LNA: {error}")
     mixer_stages, compression, fit_errors = {}, {}, {"lna": lna_fit_db}
     runs = [small, *large]
     mixer_inputs = [abs(run["rf"]["vin"]) for run in runs]
     for path in ("i", "q"):
         outputs = [abs(run["if"][f"if{path}"]) for run in runs]
-        mixer_stages[path], fit_errors[f"mixer_{path}"] = model.fit_stage(mixer_inputs, outputs)
+        try:
+            mixer_stages[path], fit_errors[f"mixer_{path}"] = model.fit_stage(
+                mixer_inputs, outputs, order=MIXER_ORDER)
+        except model.ModelError as error:
+            raise BenchError(f"{path} mixer: {error}")
         amplitude = model.input_compression([lna_stage, mixer_stages[path]], max(lna["levels"][0]))
         if lna_stage(amplitude) > max(mixer_inputs):
             raise BenchError(
@@ -845,6 +855,7 @@ def build(header, netlist_path, run_dir, temperature):
             (f"mixer_g1_{path}", mixer_stages[path].g1),
             (f"mixer_g3_{path}_per_v2", mixer_stages[path].g3),
             (f"mixer_g5_{path}_per_v4", mixer_stages[path].g5),
+            (f"mixer_g7_{path}_per_v6", mixer_stages[path].g7),
         ]
     figures.append(("compression_top_v", max(lna["levels"][0])))
     figures += [(f"{stage}_fit_error_db", error) for stage, error in fit_errors.items()]

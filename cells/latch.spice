@@ -22,6 +22,6 @@ xckn hold CKB tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 
 * tail, 100/0.5 in ten 10 um fingers: about 0.9 mA at tt from the IB_DIV reference (8/0.25).
 * The two latches' tails set their delays, so their mismatch is I/Q phase error; 80/0.25 gave
 * about 0.4 degree rms of it at ss_cold, and 2.4 times the area about halves that. At L 0.5
-* the copy gives 9 % more at -40 C and 11 % less at 125 C than at 27 C.
+* the copy's ratio is 9 to 14 % higher at -40 C and 11 to 12 % lower at 125 C than at 27 C.
 xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 .ends latch

@@ -14,8 +14,8 @@ xlb o1 dg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.
 * The converter's delay goes as its tail current, and with a 48/0.25 tail
 * the four tails' mismatch was the largest term of the I/Q phase error (0.78 of 1.18 degrees
 * rms over 21 irr draws at ss_cold). Six times the area and a lower gm/ID cut that share about
-* threefold. At L 1 against the reference's 0.25 the copy gives 6 % more at -40 C and 11 % less
-* at 125 C than at 27 C.
+* threefold. At L 1 against the reference's 0.25 the copy's ratio is 13 to 15 % higher at
+* -40 C and 11 % lower at 125 C than at 27 C.
 xtail tail NB VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32
 
 * enable: NB falls to VSS with EN low, and o1 parks at VDD, so OUT parks at VDD

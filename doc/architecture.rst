@@ -188,8 +188,10 @@ converter, a switch conducts while its divider output is high, as before.
        the offset of an 8/0.15 standard one
    * - tail xtail
      - 72/1, six 12 um fingers
-     - about 470 uA at tt from IB_DIV's reference (8/0.25), 6 % more at -40 C and 11 % less at
-       125 C; falls to zero with NB when EN is low. The converter's delay goes as its tail
+     - about 470 uA at tt from IB_DIV's reference (8/0.25); against that reference the ratio
+       is 13 to 15 % higher at -40 C and 11 % lower at 125 C, and IB_DIV itself rises at the
+       cold end, so the tail spans about 340 uA (ss_hot) to 670 uA (ff_cold); falls to zero
+       with NB when EN is low. The converter's delay goes as its tail
        current, so the tails' mismatch is phase error: at 48/0.25 it was the largest share,
        0.78 of 1.18 degrees rms at ss_cold (Design failures, "Converter and latch tails'
        mismatch as I/Q phase error")
@@ -223,7 +225,7 @@ slope. Sigma budget of one gate line's timing at ss_cold:
      - 0.35 ps
    * - first inverter's trip point, about 5 mV, over the converter's falling edge, which
        the drawn core gives at about 5 mV/ps at 400 uA (not the 16 mV/ps first estimated)
-     - 1 ps at 400 uA, about 0.7 ps at 600 uA
+     - 1 ps at 400 uA, about 0.8 ps at 470 uA
    * - delay mismatch of inverters 3 and 4 and the driver, about 1 % of 30 to 60 ps each
      - 0.5 ps
    * - converter tail's current mismatch, about 1 % of its delay
@@ -231,7 +233,7 @@ slope. Sigma budget of one gate line's timing at ss_cold:
    * - latch tails, the same for the divider's two halves
      - first left out; about 0.3 ps at 100/0.5
    * - one line
-     - about 1.1 ps, 0.6 degree
+     - about 1.2 ps, 0.7 degree
 
 A quad's differential drive crosses at the mean of its two lines, so the I drive's timing
 has about 0.7 times one line's sigma and the phase error between I and Q about one line's.
@@ -246,8 +248,11 @@ drawn core is aimed at 0.25 degree, half its limit, so the mixers' drawing has r
 The converters draw 1.9 mA from IB_DIV at tt and the self-biased first stages' standing
 current goes. The buffers draw more than the 7.9 mA of the first drawn core (lo bench on the
 drawn core, see the LO core layout's README), and the chain at tt stays under 25 mA. No
-stage is biased near threshold: at 1.62 V and -40 C the pair's common source sits near 0.6 V
-and its tail keeps about 0.4 V. The first inverter sees the converter's edge, the slowest in
+stage is biased near threshold, but the converter has little headroom at ss, 1.62 V and -40 C:
+a DC deck of the converter there puts its common source at 0.41 V at balance and 0.24 V with
+the output side on, the diode-side device in triode (0.11 V of Vds against 0.17 V of Vdsat)
+when its input is high, and the 72/1 tail near the edge of saturation, its current 4 % down
+during the edge. The lo bench and make mismatch at ss_cold judge the result. The first inverter sees the converter's edge, the slowest in
 the chain; every later inverter sees an edge of 12 mV/ps or more (irr draw at tt).
 
 Gate drive at the skew corners
@@ -764,7 +769,7 @@ Benches and rows
      - Runs
      - Rows
    * - chain
-     - whole front end, two IF periods after 60 ns
+     - whole front end, two IF periods after 100 ns
      - conv_gain_tt, conv_gain, gain spread, function, supply_current; own rows if_common_mode,
        mixer_gain, and gain and supply current over 20 draws at tt
    * - lna
@@ -774,8 +779,14 @@ Benches and rows
      - bias, LO chain and both mixers, RF from the LNA's output impedance
      - image_rejection (20 draws at tt and ss_hot); own row at ss_cold
    * - bias
-     - supply ramp, EN low and high, from zero
-     - bias_startup, own row powerdown_current
+     - supply ramp, EN low and high, from zero, then steps to 1.62 and 1.98 V
+     - bias_startup, own rows powerdown_current and lna_supply_current (the LNA current
+       moves by 5 % or less from 1.62 to 1.98 V)
+   * - model
+     - LNA and mixer block runs at five levels (six for the mixers), the chain at 2 mV and at
+       the model's own 1 dB point
+     - model_agreement, own row compression_agreement (the model's gain drop at its 1 dB point
+       within 0.5 dB of the chain's); goal gain_spread_margin_db (3 dB) on the chain
    * - vlow
      - loop gain .ac at the idle point; a current step with LO2 running
      - vlow_stability; own row on the step's margin; both again over 20 draws at ss_hot and

@@ -11,7 +11,11 @@ came from running the whole built front end with lo_core drawn: 100 mismatch dra
 skew corners and the VLOW loop's mirrors by hand. R34 to R41 came from a fresh reading of the
 plan changed for them (Architecture, "LO conversion", "Gate drive at the skew corners" and
 "VLOW loop"), given only the specification and the changed plan, with hand calculation and
-ngspice decks of the reviewer's own on the schematic cells. Each row gives
+ngspice decks of the reviewer's own on the schematic cells. R30 to R33 came from the whole run
+with lo_core redrawn, and R42 to R50 from a fresh reading of the plan changed for them
+(Architecture, "LNA reference", "Floorplan" and "LO conversion"), given only the
+specification and the changed plan, with a filament model of the coils, hand calculation
+and ngspice decks of the reviewer's own. Each row gives
 the failing case, its severity, what we did about it and the test or run that now covers it.
 
 .. list-table::
@@ -267,6 +271,48 @@ the failing case, its severity, what we did about it and the test or run that no
      - ``vlow_stability_draws`` and ``vlow_step_margin_draws``, 20 draws each at ss_hot and
        ff_hot, 45 degrees or more on every draw; in the whole run on a fresh clone of the 500 uA core, at least
        60.3 degrees idle (ff_hot, draw 6) and 60.6 from the step (ss_hot, draw 20)
+   * - R30
+     - The headline spread was 3.83 dB against 4 (27.86 dB at ss_cold, 31.69 at ff_cold):
+       the LNA's reference sat at its own Vgs while the pair's drains sat at VDD less a cascode
+       Vgs, so the pair carried 20 % over its ratio at 1.98 V and 9 % under it at 1.62 V.
+     - high
+     - The reference is a wide-swing cascode mirror whose cascode line also biases the pair's
+       cascodes, so its drain sits at the pair's (Architecture, "LNA reference"); the project's
+       goal ``gain_spread_margin_db`` holds the spread to 3 dB, leaving 1 dB for drawing the LNA
+       and mixers.
+     - goal ``gain_spread_margin_db`` and row ``lna_supply_current``; in the whole run of
+       commit {COMMIT} on the loaded schematics the spread was 2.64 dB (27.26 dB at ss_cold,
+       29.90 at ff_cold), and the LNA current moved by 1.8 to 5.9 % from 1.62 to 1.98 V,
+       missing 5 % at ff_cold and ss_cold (pending, Design failures, "LNA pair current moves
+       with the supply")
+   * - R31
+     - lna, mixer, bias and lo_bias carried no wire loads and every net between the cells was
+       an ideal wire, and the benches joined both mixers to one LNA output node.
+     - high
+     - A floorplan sets each inter-cell net's length (Architecture, "Floorplan"), the
+       per-length capacitance comes from Magic's extraction of straight lines in the kit
+       (layout/wire_lines.py), the top level and the irr bench take the lines from
+       cells/wires.spice with the Q branch of the LNA output 60 um longer, and the long nets
+       inside the cells carry their own capacitors.
+     - every row of the whole run of commit {COMMIT} on the loaded schematics; at tt the gain
+       fell by 0.48 dB and the nominal chain's image rejection from 77.5 to 60.2 dB (0.11 degree
+       of phase from the longer Q branch), in single runs at tt against the ideal wiring
+   * - R32
+     - The mixer's compression fit had three levels for three coefficients, so its check
+       could not fail, and the model read about 1 dB optimistic against the chain at -20 dBm.
+     - medium
+     - Five levels a stage, a fifth-order fit refused past 0.1 dB of miss (tests/test_model.py
+       plants a stage the fit's order cannot follow), and mixer runs that carry the LNA's
+       common-mode second harmonic, which was the cause (Design failures, "Model compression
+       about 1 dB optimistic"). The model bench reruns the chain at the model's 1 dB point.
+     - row ``compression_agreement`` (at most 0.5 dB at every corner); whole run of commit
+       {COMMIT}: {COMPRESSION}
+   * - R33
+     - Supply current met 25 mA at typical passives only: 27.53 mA at tt with low R and C.
+     - medium
+     - The datasheet gives the supply's maximum over the passives at tt beside its typical
+       value, from make crossings; the specification sets it at typical.
+     - make crossings on commit {COMMIT} ({SUPPLY}) and the datasheet's electrical section
    * - R34
      - The converter's mismatch was three to five times its budget: an 8/0.15 PFET mirror has
        about 9.4 mV of Vt sigma, and the reviewer's decks gave a gate line's timing sigma of
@@ -275,8 +321,9 @@ the failing case, its severity, what we did about it and the test or run that no
      - The mirror is a low-Vt PMOS at 16/0.35 (about half the offset) and the tail 600 uA; the
        budget in Architecture, "LO conversion", is at the final sizes.
      - irr draws at tt, ss_hot and ss_cold (Design failures, "Gain spread and supply current
-       with the converters"); make mismatch: phase error sigma 1.00, 1.05 and 1.13 degrees at
-       tt, ss_hot and ss_cold, 0.68 and 0.98 at fs_cold and sf_cold
+       with the converters"); make mismatch on commit 5909cc2 with the tails at 72/1 and
+       100/0.5: phase error sigma 0.89, 0.84 and 0.74 degree at tt, ss_hot and ss_cold, 0.70
+       and 0.81 at fs_cold and sf_cold
    * - R35
      - With a standard PMOS diode at about 1.1 V of Vsg at ss, 1.62 V, -40 C, the converter's
        pair sits in triode: common source 0.40 V, 52 mV across the pair, tail 240 against
@@ -318,11 +365,85 @@ the failing case, its severity, what we did about it and the test or run that no
      - The plan gave the phase error's limit three ways (0.7, 0.9 and 1.0 degree).
      - low
      - One figure: a sigma of 1 degree or less, 0.7 degree aimed.
-     - make mismatch (1 degree met at tt, fs_cold and sf_cold; 1.05 at ss_hot and 1.13 at
-       ss_cold missed)
+     - make mismatch on commit 5909cc2 (1 degree met at every corner, 0.70 to 0.89 degree;
+       the 0.7 degree aim met at fs_cold alone)
    * - R41
      - Mismatch at the skew corners is run at the cold ends only.
      - low
      - Not run: the hot skew corners have no mismatch draws yet; make crossings runs them
        without draws.
      - make mismatch (fs_cold, sf_cold)
+   * - R42
+     - The floorplan keeps the LNA load coils 40 um from the lower folding coils. A filament
+       model of the plan's coil positions gives a mutual inductance of 258 and 308 pH (k of
+       0.028 and 0.034) to the Q and I mixers' coils, unequal because the LNA sits 30 um off
+       the I/Q axis, and an AC deck of ideal elements turns that into about 1.3 degrees of
+       fixed I/Q phase error, which would take the nominal image rejection to about 39 dB and
+       the worst of 100 draws to about 31 dB.
+     - high
+     - Not yet built: the coils stay lumped with no coupling. Listed as pending
+       (``coil_coupling``). At 300 um of spacing the same model gives k of 0.005 and about
+       0.2 degree.
+     - none yet; the chain bench with coupling between all eight coils, then make mismatch
+   * - R43
+     - The same 40 um gap couples each LNA load coil to its own degeneration coil (k of
+       0.034), which feeds the output back to the input: S11 moved from -24.0 to between -9.8
+       and -34 dB with the winding sense in the reviewer's deck.
+     - medium
+     - Not yet built (``coil_coupling``).
+     - none yet; the lna bench with coil coupling at every corner
+   * - R44
+     - The phase-error budget used the 600 uA converter current and said the 72/1 tail rises
+       6 % at -40 C; at a fixed reference it rises 13 to 15 %, and with IB_DIV the tail spans
+       about 340 uA (ss_hot) to 670 uA (ff_cold). The total by scaling the measured shares is
+       0.77 to 0.84 degree, above the 0.7 degree aim.
+     - medium
+     - The budget and the tail's comment now give those figures (Architecture, "LO
+       conversion").
+     - make mismatch on commit 5909cc2: 0.74 degree at ss_cold and 0.70 to 0.89 degree over the
+       five corners, which matches the estimate; the 0.7 degree aim is missed but the 1 degree
+       limit holds
+   * - R45
+     - At ss, 1.62 V, -40 C a DC deck of the converter gives a common source of 0.41 V at
+       balance (not near 0.6 V), the diode-side device in triode (0.11 V of Vds against 0.17 V
+       of Vdsat) when its input is high, and the tail near the edge of saturation, 4 % down
+       during the edge.
+     - medium
+     - The plan states these figures (Architecture, "LO conversion"); the converter still
+       gives the quadrature and the mismatch figures there.
+     - lo bench at ss_cold (lo_quadrature 0.042 degree) and make mismatch at ss_cold
+   * - R46
+     - The LNA coils' leads are not in the schematic: 2.06 ohm for each 175 um met3 lead on
+       top of the coil's 8.66 ohm, which lowers the load's parallel resistance from 554 to
+       448 ohm and can cost up to 1.8 dB of LNA gain if the coil sets the load.
+     - low
+     - Not yet built (``coil_coupling``, which lists the lead resistance).
+     - none yet; the lna and chain benches with the leads
+   * - R47
+     - The lna bench and the model's block runs leave out the lines between the cells, so NF
+       and S11 omit the 1.4 ohm pin line (about 0.07 dB of NF) and the model's block runs read
+       about 0.3 dB above the chain.
+     - low
+     - Not yet built (``wire_loads_in_block_benches``).
+     - model_agreement in the whole run of commit {COMMIT}: {AGREEMENT}
+   * - R48
+     - The Q branch of the LNA output is 60 um longer than the I branch (0.12 degree), which a
+       30 um jog of the trunk onto the I/Q axis would remove.
+     - low
+     - Kept as the floorplan's asymmetry; its share of the worst draw is small (the reviewer's
+       Monte Carlo worst of 20 did not move).
+     - chain bench's nominal phase error (0.11 degree at tt)
+   * - R49
+     - The LNA currents do not close: 28 to 5 on 425 uA gives 4.76 mA for the pair against
+       5.0 mA in the lna bench, and the bias cell draws 1.8 mA against its 0.8 mA budget.
+     - low
+     - With the cascode reference the pair carries its ratio: the bias bench gives 4.51 mA at
+       tt and 1.62 V and 4.72 mA at 1.98 V. The budget table is not yet restated.
+     - bias bench ``lna_1v62_ma`` and ``lna_1v98_ma``; ``supply_current_draws``
+   * - R50
+     - The IF lines run 20 um or less from the folding coils against the plan's own 40 um
+       keep-out, and the VLOW force line's inductance (about 0.2 nH) is left out, which with
+       gate-charge peaks near 15 mA may give about 0.1 V of L di/dt at the strap.
+     - low
+     - Not quantified on the circuit; listed with the coil items (``coil_coupling``).
+     - none yet; the lo bench with the force line's R and L at fs_hot

@@ -874,3 +874,44 @@ each buffer column's tail row within 2.4 um of its old width. The drawn core gre
 150.8 um to 78.75 by 159.3 um. With these tails the quad gates' high level at ss_cold fell to
 exactly 90 % of its swing (1.505 V), so the lo bench found no edge there, and the driver
 pull-up went from 20 to 24 um (see "Quad gates short of their high level at the crossings").
+
+Model compression about 1 dB optimistic
+---------------------------------------
+
+The model put the input 1 dB point at -18.9 dBm at tt, but the chain on transistors at
+-20 dBm available already lost 1.09 dB there. The mixer's fit took three levels for three
+coefficients, so its fit check could never fail, but the fit was not the cause. The LNA's
+output carries a common-mode second harmonic (16 mV at 3150 MHz at -20 dBm at tt), and the
+mixers' pseudo-differential transconductors mix it with the fundamental and lose gain. The
+model's mixer runs were driven by a pure differential sine and never saw it: at one mixer input
+(0.308 V peak) the mixer run lost 0.46 dB and the chain's mixer 0.84 dB. The IF common mode was
+ruled out, since the mixer run had the higher one (0.91 against 0.87 V), and 17.5 mV of second
+harmonic added to a mixer run moved its gain by -0.53 dB in phase and +0.48 dB in antiphase.
+
+The LNA runs now record the second harmonic at each level, an .ac at 3150 MHz gives the
+source's transfer to the mixer inputs, and every mixer run carries the harmonic the LNA
+would give at that level. Each stage is fitted on five levels (LNA -30 to -6 dBm available,
+mixers 0.008 to 0.6 V peak) to fifth order, with its worst miss refused past 0.1 dB, and the
+model bench runs the chain deck itself at 2 mV and at the model's own 1 dB point. At tt
+(model bench on the schematics with lo_core extracted) the model then put the 1 dB point at
+-19.50 dBm and the chain lost 1.05 dB there against the model's 0.99 to 1.00 dB.
+
+IF common-mode fit refused at ss_hot
+------------------------------------
+
+With the five mixer levels the IF common mode was first fitted as an even quartic in the
+input amplitude, refused past 20 mV of miss. At ss_hot the levels were 0.482, 0.596, 0.831,
+1.031 and 1.170 V, flattening as the switches run out of headroom, and the fit missed by
+26.7 mV, so the model bench gave no figure at that corner. The level is now a monotone cubic
+through the measured points, flat under the smallest level and refused above the largest,
+since no fit in the amplitude is needed where the points are measured.
+
+Fifth-order mixer fit refused at ss_cold
+----------------------------------------
+
+In the whole run on the wired schematics the model bench stopped at ss_cold: the I mixer's
+fifth-order fit missed its 0.6 V level by 0.152 dB against the 0.1 dB bound, so model_agreement
+and compression_agreement had no value there. The mixers now have a sixth level (0.525 V) and
+a seventh-order fit, and the model bench at the five corners gave fits within the bound, a
+compression error of 0.05 to 0.14 dB and a gain error of 0.31 to 0.62 dB, the latter from the
+block runs lacking the LNA output line (pending, wire_loads_in_block_benches).

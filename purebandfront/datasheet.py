@@ -501,7 +501,7 @@ def plot_irr(draws, limit, path):
 
 # the model's two odd-order stages at tt, the LNA and then the I mixer
 STAGE_FIGURES = ("lna_g1", "lna_g3_per_v2", "lna_g5_per_v4",
-                 "mixer_g1_i", "mixer_g3_i_per_v2", "mixer_g5_i_per_v4")
+                 "mixer_g1_i", "mixer_g3_i_per_v2", "mixer_g5_i_per_v4", "mixer_g7_i_per_v6")
 IF_LOAD_OHM = 10e3
 
 # the two chain transients of the model bench: the chain bench's own EMF and the large one

@@ -219,11 +219,12 @@ def dsb_noise_factor(lna_nf_db, lna_voltage_gain, mixer_through_noise, if_noise,
 
 @dataclass(frozen=True)
 class OddStage:
-    """Fundamental's amplitude through a memoryless odd-order stage: y = x (g1 + g3 x^2 + g5 x^4)."""
+    """Fundamental's amplitude through a memoryless odd-order stage: y = x (g1 + g3 x^2 + g5 x^4 + g7 x^6)."""
 
     g1: float
     g3: float
     g5: float
+    g7: float = 0.0
 
     @property
     def gain(self):
@@ -231,7 +232,7 @@ class OddStage:
 
     def __call__(self, amplitude):
         x = np.asarray(amplitude, dtype=float)
-        return x * (self.g1 + self.g3 * x**2 + self.g5 * x**4)
+        return x * (self.g1 + self.g3 * x**2 + self.g5 * x**4 + self.g7 * x**6)
 
 
 # A fit is refused when it misses one of its own levels by more than this, which keeps its
@@ -248,8 +249,8 @@ def fit_stage(amplitude_in, amplitude_out, order=5, tolerance_db=FIT_TOLERANCE_D
     are needed, two more than the coefficients, so the fit can miss. It is refused when it
     misses a level by more than tolerance_db. Returns the stage and its worst miss in dB.
     """
-    if order not in (1, 3, 5):
-        raise ModelError(f"a stage has order 1, 3 or 5, not {order}")
+    if order not in (1, 3, 5, 7):
+        raise ModelError(f"a stage has order 1, 3, 5 or 7, not {order}")
     terms = (order + 1) // 2
     x = np.asarray(amplitude_in, dtype=float)
     y = np.asarray(amplitude_out, dtype=float)
@@ -267,7 +268,7 @@ def fit_stage(amplitude_in, amplitude_out, order=5, tolerance_db=FIT_TOLERANCE_D
     coefficients, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], gain * weight, rcond=None)
     if rank < terms:
         raise ModelError("the compression levels do not fix an odd-order stage")
-    stage = OddStage(*[float(value) for value in coefficients], *[0.0] * (3 - terms))
+    stage = OddStage(*[float(value) for value in coefficients], *[0.0] * (4 - terms))
     if stage.g1 <= 0:
         raise ModelError(f"the fitted small-signal gain is {stage.g1:g}")
 

@@ -270,3 +270,15 @@ def test_bench_with_a_missing_netlist_exits_non_zero(tmp_path):
     )
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_seventh_order_needs_six_levels_and_recovers_its_stage():
+    stage = model.OddStage(7.0, -10.0, 20.0, -80.0)
+    x = np.array([0.008, 0.15, 0.3, 0.45, 0.525, 0.6])
+    fitted, worst = model.fit_stage(x, stage(x), order=7)
+    assert worst < 1e-6
+    assert fitted.g7 == pytest.approx(-80.0, rel=1e-4)
+    with pytest.raises(model.ModelError):
+        model.fit_stage(x[:5], stage(x[:5]), order=7)
+    with pytest.raises(model.ModelError):
+        model.fit_stage(x, stage(x), order=5)
