@@ -281,7 +281,7 @@ the failing case, its severity, what we did about it and the test or run that no
        goal ``gain_spread_margin_db`` holds the spread to 3 dB, leaving 1 dB for drawing the LNA
        and mixers.
      - goal ``gain_spread_margin_db`` and row ``lna_supply_current``; in the whole run of
-       commit {COMMIT} on the loaded schematics the spread was 2.64 dB (27.26 dB at ss_cold,
+       commit ce8aaf8 on the loaded schematics the spread was 2.64 dB (27.26 dB at ss_cold,
        29.90 at ff_cold), and the LNA current moved by 1.8 to 5.9 % from 1.62 to 1.98 V,
        missing 5 % at ff_cold and ss_cold (pending, Design failures, "LNA pair current moves
        with the supply")
@@ -294,7 +294,7 @@ the failing case, its severity, what we did about it and the test or run that no
        (layout/wire_lines.py), the top level and the irr bench take the lines from
        cells/wires.spice with the Q branch of the LNA output 60 um longer, and the long nets
        inside the cells carry their own capacitors.
-     - every row of the whole run of commit {COMMIT} on the loaded schematics; at tt the gain
+     - every row of the whole run of commit ce8aaf8 on the loaded schematics; at tt the gain
        fell by 0.48 dB and the nominal chain's image rejection from 77.5 to 60.2 dB (0.11 degree
        of phase from the longer Q branch), in single runs at tt against the ideal wiring
    * - R32
@@ -306,13 +306,13 @@ the failing case, its severity, what we did about it and the test or run that no
        common-mode second harmonic, which was the cause (Design failures, "Model compression
        about 1 dB optimistic"). The model bench reruns the chain at the model's 1 dB point.
      - row ``compression_agreement`` (at most 0.5 dB at every corner); whole run of commit
-       {COMMIT}: {COMPRESSION}
+       ce8aaf8: 0.05 to 0.14 dB, met at every corner
    * - R33
      - Supply current met 25 mA at typical passives only: 27.53 mA at tt with low R and C.
      - medium
      - The datasheet gives the supply's maximum over the passives at tt beside its typical
        value, from make crossings; the specification sets it at typical.
-     - make crossings on commit {COMMIT} ({SUPPLY}) and the datasheet's electrical section
+     - make crossings on commit ce8aaf8 (23.26 mA at typical passives, 27.06 mA at tt_low_rc, the largest over the passives) and the datasheet's electrical section
    * - R34
      - The converter's mismatch was three to five times its budget: an 8/0.15 PFET mirror has
        about 9.4 mV of Vt sigma, and the reviewer's decks gave a gate line's timing sigma of
@@ -425,7 +425,7 @@ the failing case, its severity, what we did about it and the test or run that no
        about 0.3 dB above the chain.
      - low
      - Not yet built (``wire_loads_in_block_benches``).
-     - model_agreement in the whole run of commit {COMMIT}: {AGREEMENT}
+     - model_agreement in the whole run of commit ce8aaf8: 0.31 to 0.62 dB, against about 0.07 dB before the wire loads, still under 1 dB
    * - R48
      - The Q branch of the LNA output is 60 um longer than the I branch (0.12 degree), which a
        30 um jog of the trunk onto the I/Q axis would remove.

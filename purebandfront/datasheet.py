@@ -862,7 +862,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS)
             "Plot by purebandfront/datasheet.py."), "",
         paragraph(
             "The IF common mode rises with the input, because the quad switches rectify the RF",
-            "at their sources. From the model's fit of the mixer runs' IF DC level, it leaves",
+            "at their sources. From the model's curve through the mixer runs' IF DC levels, it leaves",
             f"0.25 to 0.8 V at {models[TYPICAL]['if_cm_limit_dbm']:.1f} dBm at tt. At the model's",
             f"1 dB point the model gives {models[TYPICAL]['model_if_cm_large_v']:.2f} V and the",
             f"chain {models[TYPICAL]['chain_if_cm_large_v']:.2f} V.", common_mode_note), "",

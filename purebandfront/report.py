@@ -75,7 +75,9 @@ def read_status(path):
         raise ReportError(f"{path} was not written")
     status = {}
     for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a "|" inside a cell comes escaped as "\|"
+        cells = [cell.strip().replace("\x00", "|")
+                 for cell in line.strip().replace("\\|", "\x00").strip("|").split("|")]
         if len(cells) < 8:
             raise ReportError(f"{path}: unparsed line {line!r}")
         status[cells[0]] = cells[-1]

@@ -98,3 +98,11 @@ def test_pex_page_compares_both_netlists(tmp_path):
 def test_pex_page_without_runs_fails(tmp_path):
     with pytest.raises(report.ReportError):
         report.pex_page(tmp_path / "magic", tmp_path / "merged", tmp_path / "pex.rst")
+
+
+def test_an_escaped_bar_inside_a_cell_is_kept(tmp_path):
+    from purebandfront.report import read_status
+    table = tmp_path / "table.md"
+    table.write_text("| a | b | c | d | e | f | g | h |\n|---|---|---|---|---|---|---|---|\n"
+                     "| largest \\|model - chain\\| | at most 0.5 | 0.1 | dB | tt | 0.1 | 0.1 | met |\n")
+    assert read_status(table) == {"largest |model - chain|": "met"}
