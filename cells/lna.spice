@@ -36,12 +36,12 @@ xllp VDD tp coil l=7n q=8
 xlln VDD tn coil l=7n q=8
 
 * wire loads
-* Per-length figures from Magic's extraction of straight lines (the wire_lines cell). The leads'
-* resistance, about 2 ohm, is left out: it adds to Rser and to each degeneration coil's loss.
-* load coil leads, 175 um of met3 4 um at 0.1315 fF/um
+* Per-length figures from Magic's extraction of straight lines (the wire_lines cell). The feed
+* lines' resistance, about 2 ohm, is left out: it adds to Rser and to each degeneration coil's loss.
+* load coil feed lines, 175 um of met3 4 um at 0.1315 fF/um
 cwtp tp VSS 23.0f
 cwtn tn VSS 23.0f
-* degeneration coil leads, 130 um of met3 4 um at 0.1315 fF/um
+* degeneration coil feed lines, 130 um of met3 4 um at 0.1315 fF/um
 cwsp sp VSS 17.1f
 cwsn sn VSS 17.1f
 * cascode drains to the damped load and the cell edge, 60 um of met3 2 um beside a shield at 0.1734 fF/um

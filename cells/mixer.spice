@@ -34,7 +34,7 @@ cwinn INN VSS 6.9f
 * coupling caps to the transconductor gates, 30 um of met2 0.5 um beside a shield at 0.1613 fF/um
 cwgp gp VSS 4.8f
 cwgn gn VSS 4.8f
-* folding nodes: coil leads, 100 um of met3 4 um at 0.1315 fF/um, and 40 um of met3 2 um beside
+* folding nodes: coil feed lines, 100 um of met3 4 um at 0.1315 fF/um, and 40 um of met3 2 um beside
 * a shield at 0.1734 fF/um from the cascode drains to the tank caps and the cell edge
 cwfp FP VSS 20.1f
 cwfn FN VSS 20.1f

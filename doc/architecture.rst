@@ -646,12 +646,12 @@ drop that the gate charge makes in the force line stays out of the regulator's s
 EN line and the supply rails are ideal.
 
 Inside the schematic cells, the lines that are long enough to matter carry a capacitor to VSS
-each, with its length and figure in a comment. The largest are the coil leads (LNA load coils
+each, with its length and figure in a comment. The largest are the coils' feed lines (LNA load coils
 175 um, 23.0 fF a side; degeneration coils 130 um, 17.1 fF; folding coils 100 um plus 40 um to
 the cascode drain, 20.1 fF), the LNA's cascode drains (10.4 fF) and the VLOW bus in lo_bias
-(250 um, 32.9 fF). The coil leads' resistance, about 2 ohm, is left out in the LNA, where it
+(250 um, 32.9 fF). The feed lines' resistance, about 2 ohm, is left out in the LNA, where it
 adds to Rser and to the degeneration coils' loss. Wire inductance is left out everywhere
-(about 1 nH/mm, so about 0.13 nH on each degeneration lead against 1.5 nH). lo_core keeps its
+(about 1 nH/mm, so about 0.13 nH on each degeneration coil's feed line against 1.5 nH). lo_core keeps its
 extracted wiring and gets no estimate.
 
 The loads against the ideal wiring at tt, from single runs of `signoff sim

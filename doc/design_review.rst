@@ -413,12 +413,13 @@ the failing case, its severity, what we did about it and the test or run that no
        gives the quadrature and the mismatch figures there.
      - lo bench at ss_cold (lo_quadrature 0.042 degree) and make mismatch at ss_cold
    * - R46
-     - The LNA coils' leads are not in the schematic: 2.06 ohm for each 175 um met3 lead on
+     - The resistance of the LNA coils' feed lines is not in the schematic: 2.06 ohm for each
+       175 um met3 line on
        top of the coil's 8.66 ohm, which lowers the load's parallel resistance from 554 to
        448 ohm and can cost up to 1.8 dB of LNA gain if the coil sets the load.
      - low
-     - Not yet built (``coil_coupling``, which lists the lead resistance).
-     - none yet; the lna and chain benches with the leads
+     - Not yet built (``coil_coupling``, which lists the feed lines' resistance).
+     - none yet; the lna and chain benches with the feed lines' resistance
    * - R47
      - The lna bench and the model's block runs leave out the lines between the cells, so NF
        and S11 omit the 1.4 ohm pin line (about 0.07 dB of NF) and the model's block runs read
