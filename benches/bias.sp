@@ -12,9 +12,11 @@ PureBandFront bias: start-up from a supply ramp and from EN, power-down current 
 .csparam ib_div_typ=100u
 
 * supply ramp with EN high, EN low at 5 us and high again at 7 us; from 10 us the supply
-* steps to 1.62 V and then to 1.98 V for the LNA current at both ends
+* steps to 1.62 V and then to 1.98 V for the LNA current at both ends. EN steps with it, as a
+* logic level from the same supply: an EN left below VDD half opens the PMOS clamps, whose
+* leakage at 125 C pulls the gate lines up and hides the LNA current's rise.
 vdd vdd 0 pwl(0 0 1u {vdd} 10u {vdd} 10.2u 1.62 11.5u 1.62 11.7u 1.98)
-ven en 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd})
+ven en 0 pwl(0 0 1u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd} 10u {vdd} 10.2u 1.62 11.5u 1.62 11.7u 1.98)
 
 * LO2 runs for 100 ns inside the power-down window, so the buffers' crowbar path is exercised
 xlo2 lo2p lo2n lo2_source start=6.8u cycles=312
@@ -121,6 +123,8 @@ let idlna = @m.xlna.xm1p.msky130_fd_pr__nfet_01v8[id]
 meas tran idlna2 find idlna at=9.9u
 meas tran idlna_low find idlna at=11.4u
 meas tran idlna_high find idlna at=12.9u
+meas tran iblna_low find ilna at=11.4u
+meas tran iblna_high find ilna at=12.9u
 
 let ipd_ua = -ipd * 1e6
 let ipd_static_ua = -ipd_static * 1e6
@@ -147,6 +151,8 @@ let lna_supply_shift_pct = abs(idlna_high / idlna_low - 1) * 100
 echo "lna_1v62_ma = $&lna_1v62_ma"
 echo "lna_1v98_ma = $&lna_1v98_ma"
 echo "lna_supply_shift_pct = $&lna_supply_shift_pct"
+let ib_lna_supply_shift_pct = abs(iblna_high / iblna_low - 1) * 100
+echo "ib_lna_supply_shift_pct = $&ib_lna_supply_shift_pct"
 echo "law_low = $&low"
 echo "law_high = $&high"
 echo "rref_ohm = $&rref_ohm"

@@ -5,36 +5,68 @@
 xinvn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* constant-gm core, S = 4
+* constant-gm core, S = 4, cascoded
 * The pair runs at a gm/ID of about 12 at L 4, like the transconductors, so their gm follows
 * the pair's over temperature and process. A pair deeper in square law left the copies 12 %
-* short of gm*Rref at ss_cold. 91 uA a branch at tt.
+* short of gm*Rref at ss_cold. About 94 uA a branch at tt.
 * xm2 sits in an isolated p-well with its body on its source, out of the gm relation.
-xm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xm2 pg ng sref sref sky130_fd_pr__nfet_01v8 w=448 l=4 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
+* Every core device has a cascode, so no drain in the core moves with VDD: without them xm2 had
+* 0.27 V of drain at 1.62 V, and the core current rose 3.4 to 4.1 % from 1.62 to 1.98 V.
+xm1 n1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm2 n2 ng sref sref sky130_fd_pr__nfet_01v8 w=448 l=4 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
+* NMOS cascodes at L 1, gates on ngc
+xm1c ng ngc n1 VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm2c pgc ngc n2 VSS sky130_fd_pr__nfet_01v8 w=448 l=1 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
 * Rref is one of the mixer's IF load units, so gm*RL holds over the poly corners
 xrref sref VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
-* The PMOS mirror dominates the outputs' mismatch, hence L 2 and 192 um^2 a device. Its
-* |Vth| is about 1 V at this length, so it is wide to keep xm2 saturated at 1.62 V and -40 C.
-xm3 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
-xm4 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
-* The PMOS gate line runs about 200 um past the mirror outputs, met2 0.5 um at 0.0843 fF/um
-* (Magic's extraction of straight lines, the wire_lines cell).
+* Rn lifts the NMOS cascode line about 0.2 V above ng (the drain voltage of xm1 and xm2);
+* I*Rn follows 1/(mu*R) under the constant-gm law, 0.15 to 0.3 V over the corners
+xrn ngc ng VSS sky130_fd_pr__res_high_po w=2.85 l=16
+* The PMOS mirror is low-Vt: a 1.8 V PMOS at L 2 needs about 1.3 V of Vsg at -40 C, which left
+* no room under it for the NMOS cascode at 1.62 V. Its cascodes are long and wide, because
+* xm4c's drain (ngc) does not follow VDD while xm3c's (pgl) does, and at L 0.5 the core still
+* moved 1.2 % over the supply. 192 and 768 um^2 a device hold the mirror's mismatch.
+xm3 p3 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+xm4 p4 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+xm3c pgl pgc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=96 ad=111.36 as=113.68 pd=795.84 ps=812.42
+xm4c ngc pgc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=96 ad=111.36 as=113.68 pd=795.84 ps=812.42
+* Rp drops the PMOS cascode line about 0.2 V under pgl, the drain voltage of xm3 and xm4
+xrp pgl pgc VSS sky130_fd_pr__res_high_po w=2.85 l=16
+* ng and ngc run about 150 um each to the four NMOS groups, met2 0.5 um at 0.0843 fF/um
+* (Magic's extraction of straight lines, the wire_lines cell)
+cwng ng VSS 12.6f
+cwngc ngc VSS 12.6f
+
+* output lines
+* Low-Vt PMOS at L 2 loses about 2 % of current over 0.36 V of drain voltage, so the copies
+* mirror from standard PMOS diodes fed by cascoded NMOS copies of xm1; their drains match xm1's.
+* pg: the mixer replica and the cascode line. Its gate line runs about 200 um past the mirror
+* outputs, met2 0.5 um at 0.0843 fF/um.
+xm5 n5 ng VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm5c pg ngc n5 VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm6 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=99.6 l=2 nf=12 ad=14.44 as=16.85 pd=103.08 ps=120.26
 cwpg pg VSS 16.9f
+* plna: the LNA reference alone. xolna has only 0.4 V of drain at ff, 125 C and 1.62 V, so it
+* is at L 4 and wide, which halves its current's rise over the supply against L 2.
+xm7 n7 ng VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm7c plna ngc n7 VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm8 plna plna VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=4 nf=50 ad=58.00 as=60.32 pd=414.50 ps=431.08
+* plna to xolna, 100 um of met2 0.5 um at 0.0843 fF/um
+cwplna plna VSS 8.4f
 
 * start-up
-* kick pulls both PMOS gate lines low until both cores carry current (xsense on ng, xsense2
-* on vrr), so neither zero-current state is a DC solution. The weak pull-up is gated by EN.
+* kick pulls both cores' PMOS gate lines low until both cores carry current (xsense on ng,
+* xsense2 on vrr), so neither zero-current state is a DC solution. The weak pull-up is gated by EN.
 xpull kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense kick ng kmid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsense2 kmid vrr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick pg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick pgl kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick2 vpg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LNA reference current, 425 uA at tt into five input fingers: 5.0 mA in the LNA, which keeps
-* the drawn LO core's extra buffer current inside the supply budget
-xolna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=448 l=2 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
+* LNA reference current, about 425 uA at tt into five input fingers: 5.0 mA in the LNA, which
+* keeps the drawn LO core's extra buffer current inside the supply budget
+xolna IB_LNA plna VDD VDD sky130_fd_pr__pfet_01v8 w=1792 l=4 nf=224 ad=259.84 as=262.16 pd=1856.96 ps=1873.54
 
 * mixer replica
 * Three quarters of one transconductor with the same cascode; a half-size replica left the
@@ -76,6 +108,8 @@ cwvpg vpg VSS 10.1f
 * power-down clamps
 * Every gate line and every output goes to its rail, so no off-leakage is mirrored up.
 xcpg pg EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpgl pgl EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcplna plna EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcng ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvpg vpg EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvrx vrx enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

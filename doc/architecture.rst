@@ -35,8 +35,21 @@ The bias cell keeps one start-up and one EN, and makes two currents.
 with S = 4, at L 4 um, the source device's body tied to its source in an isolated p-well, so the
 body effect does not enter the gm relation, and Rref made of one IF load unit of res_high_po.
 The pair runs at a gm/ID of about 12, the transconductors' own, because a pair deeper in square
-law left the L 0.18 um copies 12 % short of gm times Rref at ss_cold. The PMOS mirror has L of
-2 um and its ratios stay within 0.1 % over the corners. The design aim is that the
+law left the L 0.18 um copies 12 % short of gm times Rref at ss_cold.
+
+Every device of the core has a cascode, so that no drain in it follows VDD. The NMOS cascodes
+(L 1 um) take their gates from a line that a resistor of the Rref poly lifts about 0.2 V above
+the pair's gate line, and the PMOS cascodes theirs from a line that a second such resistor drops
+about 0.2 V under the mirror's gate line, so the core needs no bias branch of its own. The
+PMOS mirror is low-Vt at L 2 um: a standard 1.8 V PMOS at that length needs about 1.3 V of Vsg
+at -40 C, which would leave the pair's drain at 0.3 V at 1.62 V, with no room for its cascode.
+Its cascodes are 768/2 um, since the branch with the NMOS diode ends on a line that holds its
+voltage to ground while the other follows VDD, and at L 0.5 um they let the core move 1.2 %
+over the supply. No output mirrors from the low-Vt line, whose devices lose about 2 % of current
+over 0.36 V of drain voltage. Two cascoded NMOS copies of the diode device instead feed two
+standard PMOS diodes: ``pg`` (99.6/2 um) for the mixer replica and the cascode line, and
+``plna`` (400/4 um) for IB_LNA alone, whose 1792/4 um output has only 0.4 V of drain at ff,
+125 C and 1.62 V. The design aim is that the
 transconductor's and the LNA input finger's gm times Rref stays within 3 % over the five
 locked corners and the crossings, read from an operating point of a bias bench copy of each.
 The built core holds the transconductor copy within -5.3 to +2.0 % on the corners and -9.6 to
@@ -119,10 +132,14 @@ holds over the poly corners too.
 The first LNA had its cascode gates at VDD and a diode reference, so the pair's drains sat 0.5 to
 0.9 V above the reference's drain and the pair carried 20 % over its ratio at 1.98 V and 9 %
 under it at 1.62 V (Design failures, "LNA pair current moves with the supply"). With the cascode
-reference the LNA current moves by 4 to 6 % from 1.62 to 1.98 V, and about 4 % of that is
-IB_LNA itself, since the constant-gm core's NMOS xm2 has only 0.27 V of drain voltage at
-1.62 V and its current rises with the supply. The bias bench prints the LNA current at both
-supply ends at its corner (``lna_1v62_ma``, ``lna_1v98_ma`` and ``lna_supply_shift_pct``).
+reference the LNA current moved by 4 to 6 % from 1.62 to 1.98 V, and 3.4 to 4.1 % of that was
+IB_LNA itself, since the constant-gm core's NMOS xm2 had only 0.27 V of drain voltage at
+1.62 V and its current rose with the supply. With the cascoded core and the ``plna`` line the
+pair current moves by 1.5 % (ss_hot) to 3.0 % (ff_hot) in the bias bench on the schematics,
+and IB_LNA by 0.83 % at tt and 1.14 % at ff_hot. The rest is the pair's own, because its cascodes'
+drains follow VDD and the L 0.15 um pair feels a little of that through its cascode. The bias
+bench prints both at the two supply ends of its corner (``lna_1v62_ma``, ``lna_1v98_ma``,
+``lna_supply_shift_pct`` and ``ib_lna_supply_shift_pct``), with EN stepping with the supply.
 
 Mixer transconductor and its replica
 ------------------------------------
