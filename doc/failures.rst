@@ -247,6 +247,20 @@ the resistor at 5, 6 and 7 um (the reference drain at 0.22 to 0.45 V) moved the 
 only between 5.8 and 6.0 %, and cascodes at L 0.18 instead of 0.15 brought it to 5.5 % at a
 cost of RF speed. The rest is the bias core's, whose headroom at 1.62 V is the next change.
 
+That change is the cascoded core (Architecture, "Two current laws"). In an operating-point
+deck of the bias cell and the LNA at 1.62 and 1.98 V, holding xm2's drain at a fixed voltage
+brought the core's rise at ff_cold from 4.1 to 1.0 %, and holding both xm2's and xm4's drains
+(with a low-Vt mirror) brought it to zero. A low-Vt PMOS mirror alone made it worse (6 %),
+because its devices lose about 2 % of current over 0.36 V of drain. With cascodes at L 0.5 the
+core still moved 1.2 %, and IB_LNA's mirror, now fed by a copy whose drain no longer moves,
+added its own 0.8 % (2 % at ff, 125 C, where it has 0.4 V of drain). Cascodes of 768/2 um and IB_LNA on its own L 4 line fixed both. The bias
+bench then gave 1.46 % (ss_hot) to 3.05 % (ff_hot) for the pair.
+
+The bias bench's EN stayed at the corner's supply while the supply stepped to 1.98 V, so at
+ff_hot the PMOS clamps, with 0.36 V of Vsg and 125 C, leaked onto the gate lines and held the
+LNA current down: the bench read 1.83 % at ff_hot where an operating point with EN at the
+supply gave 6.0 % for the same circuit. EN now steps with the supply.
+
 First VLOW loop at 39 degrees with LO2 idle
 -------------------------------------------
 
