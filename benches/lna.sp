@@ -2,6 +2,7 @@ PureBandFront LNA: noise figure, input match, gain and output impedance
 .include ../cells/bias.spice
 .include ../cells/lna.spice
 .include ../cells/mixer.spice
+.include ../cells/wires.spice
 .include board.spice
 
 vdd vdd 0 {vdd}
@@ -14,16 +15,19 @@ xboard emfp 0 rfp rfn 0 board
 xbias vdd 0 vdd ib_lna vb_mix vc_mix ib_div bias
 xdivref ib_div ib_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* LNA on its own ammeter
+* LNA on its own ammeter, behind the pin lines
 vslna vdd vdd_lna 0
-xlna vdd_lna 0 rfp rfn outp outn ib_lna lna
+xwpin rfp rfn lnap lnan 0 pin_lines
+xlna vdd_lna 0 lnap lnan outp outn ib_lna_lna lna
 
-* both mixers as the load, folding nodes at VDD
+* both mixers as the load, folding nodes at VDD, on the top level's lines
 * The ammeters split the output current between LNA and mixers for the output impedance.
 vsp outp mixp 0
 vsn outn mixn 0
-xmixi vdd 0 mixp mixn vdd vdd ifip ifin vb_mix vc_mix mixer
-xmixq vdd 0 mixp mixn vdd vdd ifqp ifqn vb_mix vc_mix mixer
+xwrf mixp mixn mixip mixin mixqp mixqn 0 rf_lines
+xwbias vb_mix vc_mix vb_i vc_i vb_q vc_q ib_lna ib_lna_lna 0 bias_lines
+xmixi vdd 0 mixip mixin vdd vdd ifip ifin vb_i vc_i mixer
+xmixq vdd 0 mixqp mixqn vdd vdd ifqp ifqn vb_q vc_q mixer
 
 * test current into OUTP and out of OUTN, off until the output impedance run
 iout outn outp dc 0 ac 0

@@ -425,8 +425,12 @@ the failing case, its severity, what we did about it and the test or run that no
        and S11 omit the 1.4 ohm pin line (about 0.07 dB of NF) and the model's block runs read
        about 0.3 dB above the chain.
      - low
-     - Not yet built (``wire_loads_in_block_benches``).
-     - model_agreement in the whole run of commit ce8aaf8: 0.31 to 0.62 dB, against about 0.07 dB before the wire loads, still under 1 dB
+     - The lna bench now takes the top level's pin, RF and bias lines; the model's block runs
+       do not yet (``wire_loads_in_block_benches``).
+     - rows lna_nf and s11 in the whole run; a single lna run at tt gave 2.37 dB of NF against
+       2.34 dB without the lines, and S11 of -19.5 dB against -21.2 dB. model_agreement in the
+       whole run of commit ce8aaf8: 0.31 to 0.62 dB, against about 0.07 dB before the wire
+       loads, still under 1 dB
    * - R48
      - The Q branch of the LNA output is 60 um longer than the I branch (0.12 degree), which a
        30 um jog of the trunk onto the I/Q axis would remove.
