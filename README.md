@@ -60,7 +60,7 @@ parameter is taken from it. The block runs are:
 | Run | What it simulates |
 |---|---|
 | lna | the LNA with the pin model, the match and both mixers as load: .op, .ac at 1575 MHz, an .ac sweep of the output impedance from 1175 to 1975 MHz, .noise, and five RF levels from -30 to -6 dBm in 50 ns transients |
-| mixer | bias, lo_bias, lo_core and both mixers, fed from a Thevenin source with the LNA's own output impedance at 1575 MHz: one IF period after 100 ns (the benches' settling time) at 8 mV, 250 mV and 500 mV (differential peak at the mixer input), with ammeters in the cascode drains, the folding nodes and the IF outputs |
+| mixer | bias, lo_bias, lo_core and both mixers, fed from a Thevenin source with the LNA's own output impedance at 1575 MHz and its common-mode second harmonic: one IF period after 100 ns (the benches' settling time) at 8, 150, 300, 450, 525 and 600 mV (differential peak at the mixer input), with ammeters in the cascode drains, the folding nodes and the IF outputs |
 | noise | both mixers with the schematic quad held in one state (one gate of each pair at VLOW, the other at VDD), .noise at 1575.42 MHz |
 
 The LNA's gain from half the source EMF e to its differential output is Gm |Z_L|. The power
@@ -83,10 +83,12 @@ the LNA output. Noise folded from the LO harmonics and the switches' noise while
 are left out.
 
 For compression each stage's fundamental output amplitude is fitted against its input amplitude
-as a memoryless odd-order stage, y = x (g1 + g3 x^2 + g5 x^4), through its smallest level: the
-LNA on its five levels and each mixer on its three. The cascade's 1 dB point is quoted as the
-available power of the 100 ohm source, and it must fall within the measured levels of both
-stages.
+as a memoryless odd-order stage, y = x (g1 + g3 x^2 + g5 x^4 + g7 x^6), through its smallest
+level: the LNA at fifth order on its five levels and each mixer at seventh order on its six. A
+fit that misses any level by more than 0.1 dB is refused. The cascade's 1 dB point is quoted as
+the available power of the 100 ohm source, and it must fall within the measured levels of both
+stages. The bench then runs the chain bench's deck once more at that input and prints the
+model's gain drop against the chain's (compression_error_db).
 
 | Name | Unit | Meaning | Run |
 |---|---|---|---|
@@ -111,20 +113,17 @@ stages.
 | c_if_i_pf, c_if_q_pf | pF | cell's own capacitance on each IF output | mixer |
 | f_if_pole_i_mhz, f_if_pole_q_mhz | MHz | IF pole of the loaded output | mixer |
 | phase_error_deg | deg | I/Q phase error of the LO core, on the mixers' outputs | mixer |
-| mixer_g1_i, mixer_g3_i_per_v2, mixer_g5_i_per_v4 | 1, 1/V^2, 1/V^4 | mixer compression fit (and the same for Q) | mixer |
+| mixer_g1_i, mixer_g3_i_per_v2, mixer_g5_i_per_v4, mixer_g7_i_per_v6 | 1, 1/V^2, 1/V^4, 1/V^6 | mixer compression fit (and the same for Q) | mixer |
 | mixer_noise_nv | nV/sqrt(Hz) | mixer's own noise at its input, quads held | noise |
 
 The bench prints these and the figures gain_error_db (the larger of the I and Q differences
 between the model's conversion gain and the chain's), ip1db_dbm, dsb_nf_db, the model's and the
 chain's gains, the I/Q gain error and the image rejection. The results table below gives the
-three row figures at the five corners, and the page PureBandFront datasheet the rest. In that
-run the model reads 0.06 to 0.07 dB above the chain at every corner, and nearly all of it is the
-damped-load fit's error at 1575 MHz: the LNA's .ac gain and the chain's LNA share agree within
-about 0.01 dB, and so do the mixer run's gain and the chain's mixer share. The current split eta
-stays between 0.90 and 0.92, and the slower quad gate edges at ss_hot and ff_hot show instead as
-a lower commutation, 0.81 and 0.84 against 0.92 at tt. One corner of the bench takes about
-3 CPU-minutes, two thirds of it in the three mixer transients and a quarter in the chain
-transient.
+three row figures at the five corners, and the page PureBandFront datasheet the rest. The model
+reads 0.3 to 0.6 dB above the chain (model_agreement in the table), because its LNA and mixer
+runs join the LNA to the mixers without the lines between the cells that the chain carries
+(pending, wire_loads_in_block_benches). One corner of the bench takes about 5 CPU-minutes, most
+of it in the six mixer transients and the two chain transients.
 
 ## Results
 
