@@ -5,9 +5,11 @@ PureBandFront vlow: loop gain of the VLOW regulator, idle and with the running g
 .include stimulus.spice
 
 * step into VLOW, small against the shunt's running current
+* The step waits 40 ns, because the divider starts a little differently in the two runs and
+* their shunt currents still differ by about 15 uA at 20 ns, which read as overshoot.
 .param istep=50u
-.param tstep=20n
-.param tend=60n
+.param tstep=40n
+.param tend=80n
 .csparam tstep={tstep}
 .csparam tend={tend}
 
@@ -84,12 +86,13 @@ repeat 2
     linearize
     let shunt_step = @m.xlobias.xshunt.msky130_fd_pr__nfet_01v8[id] + @m.xlobias.xshi.msky130_fd_pr__nfet_01v8[id]
     set step_plot = "$curplot"
-    alter @ipulse[pulse] = [ 0 0 20n 10p 10p 1 2 ]
+    alter @ipulse[pulse] = [ 0 0 $&tstep 10p 10p 1 2 ]
     tran 5p $&tend 0 5p
     linearize
     let shunt_plain = @m.xlobias.xshunt.msky130_fd_pr__nfet_01v8[id] + @m.xlobias.xshi.msky130_fd_pr__nfet_01v8[id]
     let response = {$step_plot}.shunt_step - shunt_plain
-    meas tran settled avg response from=50n to=$&tend
+    let tsettled = tstep + 30n
+    meas tran settled avg response from=$&tsettled to=$&tend
     meas tran peak max response from=$&tstep to=$&tend
     let overshoot = peak / settled - 1
     if overshoot < 1e-4

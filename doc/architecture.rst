@@ -52,8 +52,8 @@ standard PMOS diodes: ``pg`` (99.6/2 um) for the mixer replica and the cascode l
 125 C and 1.62 V. The design aim is that the
 transconductor's and the LNA input finger's gm times Rref stays within 3 % over the five
 locked corners and the crossings, read from an operating point of a bias bench copy of each.
-The built core holds the transconductor copy within -5.3 to +2.0 % on the corners and -9.6 to
-+5.4 % on the crossings. A gm servo on an L 0.18 replica is the next step if the spread needs
+The cascoded core holds the transconductor copy within -4.1 to +1.8 % on the corners and -8.1
+to +4.6 % on the crossings (bias bench, gmr_mix). A gm servo on an L 0.18 replica is the next step if the spread needs
 it.
 
 ``IB_DIV`` follows a V/R law: the Vgs of a 10/1 um NMOS across a resistor of the latch loads'

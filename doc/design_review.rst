@@ -15,7 +15,10 @@ ngspice decks of the reviewer's own on the schematic cells. R30 to R33 came from
 with lo_core redrawn, and R42 to R50 from a fresh reading of the plan changed for them
 (Architecture, "LNA reference", "Floorplan" and "LO conversion"), given only the
 specification and the changed plan, with a filament model of the coils, hand calculation
-and ngspice decks of the reviewer's own. Each row gives
+and ngspice decks of the reviewer's own. R51 to R55 came from a fresh reading of the plan
+changed for the cascoded constant-gm core (Architecture, "Two current laws" and "LNA
+reference"), given only the specification and the changed plan, on a core of the reviewer's
+own sizes, since the plan gives few. Each row gives
 the failing case, its severity, what we did about it and the test or run that now covers it.
 
 .. list-table::
@@ -452,3 +455,57 @@ the failing case, its severity, what we did about it and the test or run that no
      - low
      - Not quantified on the circuit; listed with the coil items (``coil_coupling``).
      - none yet; the lo bench with the force line's R and L at fs_hot
+   * - R51
+     - The cascode lines' lift is I Rn with I Rref going as 1/(gm/ID), so it grows hot and with
+       low passives (0.155 to 0.304 V in the reviewer's core), and at fs, low passives, 125 C
+       the PMOS cascode on the diode side leaves saturation; the reviewer's core (96/2 mirror)
+       then moved 2.1 % over the supply.
+     - medium
+     - The built core's sizes were chosen over nineteen process, passive and temperature
+       points, fs and sf at 125 C with low passives among them: 192/2 mirror, 768/2 cascodes, both
+       resistors 2.85/16 um. Its current moved 0.51 % at fs, low passives, 125 C, where xm3c
+       sits 77 mV under BSIM's Vdsat, and 0.2 to 0.5 % elsewhere (operating-point deck of
+       the bias cell and the LNA, outside the project).
+     - row lna_supply_current at the five corners and ``ib_lna_supply_shift_pct`` in make
+       crossings: 0.74 to 1.56 % for IB_LNA over the ten crossings (ss_hot_low_rc worst)
+   * - R52
+     - The pg and plna diodes are standard PMOS, so pg sits at 0.23 to 0.35 V at 1.62 V and
+       -40 C and the pg copy's cascode leaves saturation at sf with low passives at both
+       temperature ends; the pg current then moves 0.9 to 2.3 % over the supply.
+     - low
+     - Kept. In the built cell the mixer transconductor copy moves 1.5 to 3.9 % from 1.62 to
+       1.98 V over the same nineteen points (worst sf, low passives, 125 C) against 3.4 to
+       6.0 % with the earlier core (operating-point deck, outside the project), so the mixer's
+       share of the gain over the supply improved everywhere.
+     - conversion gain rows at the five corners and make crossings
+   * - R53
+     - IB_LNA's 1792/4 output has only VDD less Vgs_ref less IB times 800 ohm of drain, 0.23 V
+       at fs with low passives at 125 C in the reviewer's core, where IB_LNA moved 6.0 %, so
+       lna_supply_current may fail at ss or fs, 125 C with low passives.
+     - medium
+     - On the built LNA (8 um fingers) the pair current moved 2.05 % at ss and 2.78 % at fs,
+       both at 125 C with low passives (operating-point deck), and the bias bench gave 2.05 %
+       at ss_hot_low_rc.
+     - row lna_supply_current; make crossings: 1.83 to 2.85 % for the pair over the ten
+       crossings, against 7 of them over 5 % with the earlier core
+   * - R54
+     - The plan's mismatch rule takes A_VT of 5 mV um for every mirror, but the kit's low-Vt
+       PMOS has 10.9 mV um, and Rref's own mismatch doubles in I; the reviewer's 20 draws at tt
+       gave 2.1 % for the core and IB_LNA.
+     - medium
+     - The low-Vt mirror is 384 um^2 a device. In 60 draws at tt of an operating-point deck
+       (outside the project) the core current had 1.60 % sigma with either core, IB_LNA 1.65 %
+       against 1.39 % and the transconductor copy 2.74 % against 2.85 %. In 20 draws of the
+       bias bench at tt IB_LNA had 1.97 % and one LNA input finger 4.33 %, of which the LNA's
+       own 5 to 28 mirror is about 3 % with either core.
+     - rows conv_gain_sigma_i, conv_gain_sigma_q and supply_current_draws (20 draws at tt)
+   * - R55
+     - The 3 % gm times Rref aim is already missed (-5.3 to +2.0 % on the corners), which is
+       about 0.65 dB a stage and eats the gain-spread budget; the plan states no point at which
+       the gm servo becomes necessary.
+     - medium
+     - Open (``gm_rref``). On the cascoded core the copy holds -4.1 to +1.8 % on the corners
+       and -8.1 to +4.6 % on the crossings. The spread goal of 3 dB is the threshold: the servo
+       is built when gain_spread_margin_db misses it.
+     - goal gain_spread_margin_db in the whole run; bias bench gmr_mix at the five corners and
+       in make crossings
