@@ -405,8 +405,9 @@ against 1.86 mA at the corner, which the old circuit's draws did not (1.76 mA lo
 The loop is a feedback amplifier with a locked row: phase margin at least 45 degrees at every
 corner, from a loop-gain .ac at the idle operating point (the vlow bench, by double injection at
 the sense line, which also prints loop gain and crossover, and the same with the running gate
-charge injected as DC). A row of the project's own reads the margin again from the overshoot of
-a small current step into VLOW with LO2 running. Both are also held over 20 mismatch draws at
+charge injected as DC, its average from 10 to 40 ns after LO2 starts). A row of the project's
+own reads the margin again from the overshoot of a small current step into VLOW with LO2
+running, 40 ns after LO2 starts, against a second run without the step. Both are also held over 20 mismatch draws at
 ss_hot and ff_hot, where the loop is slowest and fastest, at 45 degrees on every draw.
 
 Cells

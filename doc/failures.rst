@@ -929,3 +929,14 @@ and compression_agreement had no value there. The mixers now have a sixth level 
 a seventh-order fit, and the model bench at the five corners gave fits within the bound, a
 compression error of 0.05 to 0.14 dB and a gain error of 0.31 to 0.62 dB, the latter from the
 block runs lacking the LNA output line (pending, wire_loads_in_block_benches).
+
+VLOW step read the two runs' start-up as overshoot
+--------------------------------------------------
+
+The vlow bench reads the loop's margin from a 50 uA step into VLOW with LO2 running, as the
+difference between a run with the step and one without. With the step at 20 ns, make crossings
+on the cascoded bias core gave 42.2 degrees at ss_cold_low_rc against 55.6 before, while every
+other crossing moved by under 0.1 degree and the loop-gain .ac there gave 61.5 degrees running.
+The two runs' divider start-ups differ a little, and their shunt currents still differed by
+15 uA just before the step, which the peak took as 26 % overshoot. The step now comes at 40 ns,
+where the two runs agree within 0.2 uA, and the same crossing reads 54.7 degrees.
