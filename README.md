@@ -27,8 +27,10 @@ for the LO side, and EN switches it.
 Gain holds still because of three ratios. The mixers' gm comes from a constant-gm reference
 whose resistor is one unit of the IF load's own res_high_po, so gm times the load tracks the
 poly. The reference pair runs at L 4 um and at the transconductors' own gm/ID, with the source
-device's body on its source, and the transconductors are cascoded, with a replica that shares
-their cascode bias, so their drains and the replica's sit at the same voltage. The LNA's Gm
+device's body on its source. Every device of that core is cascoded, on a low-Vt PMOS mirror,
+and the outputs mirror from standard PMOS lines fed by cascoded copies, so IB_LNA moves by
+1.6 % or less from 1.62 to 1.98 V at the corners and crossings (bias bench). The transconductors are cascoded too, with a replica that
+shares their cascode bias, so their drains and the replica's sit at the same voltage. The LNA's Gm
 follows omega_T as its square root and falls where the poly is high. Its load is the damped
 resonator of the thesis on low-voltage CMOS RF front ends (Section 3.5), sized off the flat
 point of its Equation 26 so that the load rises as Rsh^0.5 and cancels that fall.
