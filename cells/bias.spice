@@ -17,17 +17,22 @@ xm2 n2 ng sref sref sky130_fd_pr__nfet_01v8 w=448 l=4 nf=56 ad=64.96 as=67.28 pd
 * NMOS cascodes at L 1, gates on ngc
 xm1c ng ngc n1 VSS sky130_fd_pr__nfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xm2c pgc ngc n2 VSS sky130_fd_pr__nfet_01v8 w=448 l=1 nf=56 ad=64.96 as=67.28 pd=464.24 ps=480.82
-* Rref is one of the mixer's IF load units, so gm*RL holds over the poly corners
-xrref sref VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+* Rref is four of the mixer's IF load units, two in series twice, so gm*RL holds over the poly
+* corners; one unit alone moved the core current by 0.85 % a sigma over mismatch
+xrref1 sref rr1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+xrref2 rr1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+xrref3 sref rr2 VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
+xrref4 rr2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=7.51
 * Rn lifts the NMOS cascode line about 0.2 V above ng (the drain voltage of xm1 and xm2);
 * I*Rn follows 1/(mu*R) under the constant-gm law, 0.15 to 0.3 V over the corners
 xrn ngc ng VSS sky130_fd_pr__res_high_po w=2.85 l=16
 * The PMOS mirror is low-Vt: a 1.8 V PMOS at L 2 needs about 1.3 V of Vsg at -40 C, which left
 * no room under it for the NMOS cascode at 1.62 V. Its cascodes are long and wide, because
 * xm4c's drain (ngc) does not follow VDD while xm3c's (pgl) does, and at L 0.5 the core still
-* moved 1.2 % over the supply. 192 and 768 um^2 a device hold the mirror's mismatch.
-xm3 p3 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
-xm4 p4 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+* moved 1.2 % over the supply. The low-Vt PMOS matches worse than the nfet, so the mirror is
+* 1536 um^2 a device: at 384 um^2 it gave the core 1.3 % of its 1.6 % sigma.
+xm3 p3 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=55.68 as=58.00 pd=397.92 ps=414.50
+xm4 p4 pgl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=55.68 as=58.00 pd=397.92 ps=414.50
 xm3c pgl pgc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=96 ad=111.36 as=113.68 pd=795.84 ps=812.42
 xm4c ngc pgc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=768 l=2 nf=96 ad=111.36 as=113.68 pd=795.84 ps=812.42
 * Rp drops the PMOS cascode line about 0.2 V under pgl, the drain voltage of xm3 and xm4
@@ -56,12 +61,14 @@ cwplna plna VSS 8.4f
 
 * start-up
 * kick pulls both cores' PMOS gate lines low until both cores carry current (xsense on ng,
-* xsense2 on vrr), so neither zero-current state is a DC solution. The weak pull-up is gated by EN.
+* xsense2 on vrr), so neither zero-current state is a DC solution. The weak pull-up is gated by
+* EN. The core's pull-down is at L 1: at L 0.5 the operating point at ss_cold converged only by
+* ngspice's transient fallback.
 xpull kick enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense kick ng kmid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsense2 kmid vrr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xkoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick pgl kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick pgl kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick2 vpg kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LNA reference current, about 425 uA at tt into five input fingers: 5.0 mA in the LNA, which
