@@ -33,28 +33,31 @@ The bias cell keeps one start-up and one EN, and makes two currents.
 
 ``IB_LNA`` and ``VB_MIX`` follow the constant-gm law. Their reference is an NMOS beta multiplier
 with S = 4, at L 4 um, the source device's body tied to its source in an isolated p-well, so the
-body effect does not enter the gm relation, and Rref made of one IF load unit of res_high_po.
+body effect does not enter the gm relation, and Rref made of four IF load units of res_high_po,
+two in series twice, so that its own mismatch stays under half a percent.
 The pair runs at a gm/ID of about 12, the transconductors' own, because a pair deeper in square
 law left the L 0.18 um copies 12 % short of gm times Rref at ss_cold.
 
-Every device of the core has a cascode, so that no drain in it follows VDD. The NMOS cascodes
-(L 1 um) take their gates from a line that a resistor of the Rref poly lifts about 0.2 V above
-the pair's gate line, and the PMOS cascodes theirs from a line that a second such resistor drops
-about 0.2 V under the mirror's gate line, so the core needs no bias branch of its own. The
-PMOS mirror is low-Vt at L 2 um: a standard 1.8 V PMOS at that length needs about 1.3 V of Vsg
-at -40 C, which would leave the pair's drain at 0.3 V at 1.62 V, with no room for its cascode.
-Its cascodes are 768/2 um, since the branch with the NMOS diode ends on a line that holds its
-voltage to ground while the other follows VDD, and at L 0.5 um they let the core move 1.2 %
-over the supply. No output mirrors from the low-Vt line, whose devices lose about 2 % of current
-over 0.36 V of drain voltage. Two cascoded NMOS copies of the diode device instead feed two
-standard PMOS diodes: ``pg`` (99.6/2 um) for the mixer replica and the cascode line, and
-``plna`` (400/4 um) for IB_LNA alone, whose 1792/4 um output has only 0.4 V of drain at ff,
-125 C and 1.62 V. The design aim is that the
-transconductor's and the LNA input finger's gm times Rref stays within 3 % over the five
-locked corners and the crossings, read from an operating point of a bias bench copy of each.
-The cascoded core holds the transconductor copy within -4.1 to +1.8 % on the corners and -8.1
-to +4.6 % on the crossings (bias bench, gmr_mix). A gm servo on an L 0.18 replica is the next step if the spread needs
-it.
+Every device of the core has a cascode, so that no drain in it follows VDD. The NMOS cascodes (L
+1 um) take their gates from a line that a resistor of the Rref poly lifts about 0.2 V above the
+pair's gate line, and the PMOS cascodes theirs from a line that a second such resistor drops
+about 0.2 V under the mirror's gate line, so the core needs no bias branch of its own. The PMOS
+mirror is low-Vt, 384/4 um: a standard 1.8 V PMOS at L 2 um needs about 1.3 V of Vsg at -40 C,
+which would leave the pair's drain at 0.3 V at 1.62 V, with no room for its cascode. The low-Vt
+device matches about three times worse than the nfet (A_VT of 10.9 against 3.4 mV um in the
+kit's mismatch parameters), so the mirror is large: at 192/2 um it gave the core current 1.3 %
+of its 1.6 % sigma, and the gain 0.35 dB of sigma over 20 draws at tt. Its cascodes are 768/2
+um, since the branch with the NMOS diode ends on a line that holds its voltage to ground while
+the other follows VDD, and at L 0.5 um they let the core move 1.2 % over the supply. No output
+mirrors from the low-Vt line, whose devices lose about 2 % of current over 0.36 V of drain
+voltage. Two cascoded NMOS copies of the diode device instead feed two standard PMOS diodes:
+``pg`` (99.6/2 um) for the mixer replica and the cascode line, and ``plna`` (400/4 um) for
+IB_LNA alone, whose 1792/4 um output has only 0.4 V of drain at ff, 125 C and 1.62 V. The design
+aim is that the transconductor's and the LNA input finger's gm times Rref stays within 3 % over
+the five locked corners and the crossings, read from an operating point of a bias bench copy of
+each. The cascoded core holds the transconductor copy within -4.1 to +1.8 % on the corners and
+-8.1 to +4.6 % on the crossings (bias bench, gmr_mix). A gm servo on an L 0.18 replica is the
+next step if the spread needs it.
 
 ``IB_DIV`` follows a V/R law: the Vgs of a 10/1 um NMOS across a resistor of the latch loads'
 own poly, held there by a one-transistor amplifier and a PMOS mirror, so the stack holds a

@@ -462,10 +462,11 @@ the failing case, its severity, what we did about it and the test or run that no
        then moved 2.1 % over the supply.
      - medium
      - The built core's sizes were chosen over nineteen process, passive and temperature
-       points, fs and sf at 125 C with low passives among them: 192/2 mirror, 768/2 cascodes, both
-       resistors 2.85/16 um. Its current moved 0.51 % at fs, low passives, 125 C, where xm3c
-       sits 77 mV under BSIM's Vdsat, and 0.2 to 0.5 % elsewhere (operating-point deck of
-       the bias cell and the LNA, outside the project).
+       points, fs and sf at 125 C with low passives among them: 768/2 cascodes and both
+       resistors 2.85/16 um. With a 192/2 mirror its current moved 0.51 % at fs, low
+       passives, 125 C, where xm3c sits 77 mV under BSIM's Vdsat, and 0.2 to 0.5 % elsewhere
+       (operating-point deck of the bias cell and the LNA, outside the project); the mirror is
+       now 384/4, the same W/L, for mismatch (R54).
      - row lna_supply_current at the five corners and ``ib_lna_supply_shift_pct`` in make
        crossings: 0.74 to 1.56 % for IB_LNA over the ten crossings (ss_hot_low_rc worst)
    * - R52
@@ -493,12 +494,14 @@ the failing case, its severity, what we did about it and the test or run that no
        PMOS has 10.9 mV um, and Rref's own mismatch doubles in I; the reviewer's 20 draws at tt
        gave 2.1 % for the core and IB_LNA.
      - medium
-     - The low-Vt mirror is 384 um^2 a device. In 60 draws at tt of an operating-point deck
-       (outside the project) the core current had 1.60 % sigma with either core, IB_LNA 1.65 %
-       against 1.39 % and the transconductor copy 2.74 % against 2.85 %. In 20 draws of the
-       bias bench at tt IB_LNA had 1.97 % and one LNA input finger 4.33 %, of which the LNA's
-       own 5 to 28 mirror is about 3 % with either core.
-     - rows conv_gain_sigma_i, conv_gain_sigma_q and supply_current_draws (20 draws at tt)
+     - With a 384 um^2 low-Vt mirror the whole run failed the gain's sigma at tt (0.35 dB
+       against 0.25), and the supply reached 25.0 mA on one draw. In 60 draws at tt of an
+       operating-point deck (outside the project) the mirror gave the core 1.3 % of its 1.6 %
+       sigma and one Rref unit most of the rest. The mirror is now 1536 um^2 a device and
+       Rref four units, and the same deck gives 0.75 % for the core and 0.83 % for IB_LNA
+       (1.39 % with the earlier core). The LNA's own 5 to 28 reference mirror is about 3 %.
+     - rows conv_gain_sigma_i, conv_gain_sigma_q and supply_current_draws (20 draws at tt):
+       0.12 and 0.15 dB and at most 23.86 mA in a single chain run with 20 draws at tt
    * - R55
      - The 3 % gm times Rref aim is already missed (-5.3 to +2.0 % on the corners), which is
        about 0.65 dB a stage and eats the gain-spread budget; the plan states no point at which

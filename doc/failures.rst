@@ -940,3 +940,22 @@ other crossing moved by under 0.1 degree and the loop-gain .ac there gave 61.5 d
 The two runs' divider start-ups differ a little, and their shunt currents still differed by
 15 uA just before the step, which the peak took as 26 % overshoot. The step now comes at 40 ns,
 where the two runs agree within 0.2 uA, and the same crossing reads 54.7 degrees.
+
+Gain sigma with the first cascoded core
+---------------------------------------
+
+The first cascoded core had a 192/2 um low-Vt mirror and Rref of one IF load unit. The whole run
+on a fresh clone failed conv_gain_sigma_i and conv_gain_sigma_q (0.346 and 0.348 dB against
+0.25) and met supply_current_draws by 4 uA (24.996 mA on draw 6). The gain followed the supply
+current from draw to draw, so it was the core current. In an operating-point deck with one
+group's mismatch switched off at a time (60 draws at tt), the mirror gave 1.3 % of the core's
+1.6 % sigma and the resistors most of the rest, because the low-Vt PMOS matches about three
+times worse than the nfet (A_VT 10.9 against 3.4 mV um). The mirror is now 384/4 um, the same
+W/L with four times the area, and Rref is four units, two in series twice. The chain over 20
+draws at tt then gave 0.12 and 0.15 dB and at most 23.86 mA.
+
+The same run's model bench stopped at ss_cold, because the operating point of its noise deck
+converged only by ngspice's transient fallback. The core's kick device pulls the low-Vt gate
+line now, and at L 0.5 it made Newton's gmin and source stepping fail there. At L 1 the lna
+and noise decks converge directly at all five corners.
+
