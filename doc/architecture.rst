@@ -138,8 +138,9 @@ under it at 1.62 V (Design failures, "LNA pair current moves with the supply"). 
 reference the LNA current moved by 4 to 6 % from 1.62 to 1.98 V, and 3.4 to 4.1 % of that was
 IB_LNA itself, since the constant-gm core's NMOS xm2 had only 0.27 V of drain voltage at
 1.62 V and its current rose with the supply. With the cascoded core and the ``plna`` line the
-pair current moves by 1.5 % (ss_hot) to 3.0 % (ff_hot) in the bias bench on the schematics,
-and IB_LNA by 0.83 % at tt and 1.14 % at ff_hot. The rest is the pair's own, because its cascodes'
+pair current moves by 1.4 % (ss_hot) to 3.0 % (ff_hot) in the bias bench on the schematics,
+and IB_LNA by 0.78 % (tt) to 1.06 % (ff_hot); over the ten crossings of make crossings they
+move by 1.8 to 2.8 % and 0.7 to 1.5 %. The rest is the pair's own, because its cascodes'
 drains follow VDD and the L 0.15 um pair feels a little of that through its cascode. The bias
 bench prints both at the two supply ends of its corner (``lna_1v62_ma``, ``lna_1v98_ma``,
 ``lna_supply_shift_pct`` and ``ib_lna_supply_shift_pct``), with EN stepping with the supply.

@@ -468,7 +468,7 @@ the failing case, its severity, what we did about it and the test or run that no
        (operating-point deck of the bias cell and the LNA, outside the project); the mirror is
        now 384/4, the same W/L, for mismatch (R54).
      - row lna_supply_current at the five corners and ``ib_lna_supply_shift_pct`` in make
-       crossings: 0.74 to 1.56 % for IB_LNA over the ten crossings (ss_hot_low_rc worst)
+       crossings: 0.70 to 1.49 % for IB_LNA over the ten crossings (ss_hot_low_rc worst)
    * - R52
      - The pg and plna diodes are standard PMOS, so pg sits at 0.23 to 0.35 V at 1.62 V and
        -40 C and the pg copy's cascode leaves saturation at sf with low passives at both
@@ -485,9 +485,9 @@ the failing case, its severity, what we did about it and the test or run that no
        lna_supply_current may fail at ss or fs, 125 C with low passives.
      - medium
      - On the built LNA (8 um fingers) the pair current moved 2.05 % at ss and 2.78 % at fs,
-       both at 125 C with low passives (operating-point deck), and the bias bench gave 2.05 %
+       both at 125 C with low passives (operating-point deck), and the bias bench gave 1.98 %
        at ss_hot_low_rc.
-     - row lna_supply_current; make crossings: 1.83 to 2.85 % for the pair over the ten
+     - row lna_supply_current; make crossings: 1.79 to 2.79 % for the pair over the ten
        crossings, against 7 of them over 5 % with the earlier core
    * - R54
      - The plan's mismatch rule takes A_VT of 5 mV um for every mirror, but the kit's low-Vt

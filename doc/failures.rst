@@ -254,7 +254,8 @@ brought the core's rise at ff_cold from 4.1 to 1.0 %, and holding both xm2's and
 because its devices lose about 2 % of current over 0.36 V of drain. With cascodes at L 0.5 the
 core still moved 1.2 %, and IB_LNA's mirror, now fed by a copy whose drain no longer moves,
 added its own 0.8 % (2 % at ff, 125 C, where it has 0.4 V of drain). Cascodes of 768/2 um and IB_LNA on its own L 4 line fixed both. The bias
-bench then gave 1.46 % (ss_hot) to 3.05 % (ff_hot) for the pair.
+bench then gave 1.46 % (ss_hot) to 3.05 % (ff_hot) for the pair, and 1.41 to 2.97 % with the
+larger mirror that mismatch later asked for.
 
 The bias bench's EN stayed at the corner's supply while the supply stepped to 1.98 V, so at
 ff_hot the PMOS clamps, with 0.36 V of Vsg and 125 C, leaked onto the gate lines and held the
