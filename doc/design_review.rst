@@ -512,3 +512,9 @@ the failing case, its severity, what we did about it and the test or run that no
        is built when gain_spread_margin_db misses it.
      - goal gain_spread_margin_db in the whole run; bias bench gmr_mix at the five corners and
        in make crossings
+   * - R56
+     - The datasheet gave the IF common mode and power-down current from the five corners alone,
+       which never pair 1.98 V with 125 C.
+     - low
+     - The datasheet and README now bound both ranges to those corners.
+     - the datasheet generator's tests

@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import textwrap
+import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -24,6 +25,7 @@ from .report import read_config
 CONFIG = Path("signoff/purebandfront.toml")
 PENDING = Path("signoff/pending")
 CROSSINGS = Path("build/crossings")
+CROSSING_CORNERS = Path("benches/crossings_corners.toml")
 FIELDS = ("row", "where", "value", "unit", "netlist")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 TYPICAL = "tt"
@@ -64,7 +66,7 @@ PARAMETERS = {
     "image_rejection_cold": ("Image rejection over mismatch, cold", "untrimmed"),
     "supply_current": ("Supply current", "EN high, LO2 running"),
     "supply_current_draws": ("Supply current over mismatch", "EN high, LO2 running"),
-    "powerdown_current": ("Power-down current", "EN low, LO2 running"),
+    "powerdown_current": ("Power-down current", "EN low, LO2 running, at the five corners"),
     "bias_startup": ("Start-up time", "supply ramp or EN rising, every bias current within 2 %"),
     "if_common_mode": ("IF output common mode", "10 kohm and 2 pF across each pair"),
     "vlow_stability": ("VLOW loop phase margin", "loop gain at the idle operating point"),
@@ -638,8 +640,8 @@ def pin_table(common_mode):
         ["LO2P, LO2N", "in", "3118.5 MHz differential square wave, 0.6 V peak to peak per side "
          "from 100 ohm per side, 25 ps edges. AC-coupled and biased inside."],
         ["IFIP, IFIN, IFQP, IFQN", "out", f"I and Q at the low IF. Each pair is specified into "
-         f"10 kohm and 2 pF across it. The common mode is {low:.2f} to {high:.2f} V over the "
-         f"corners."],
+         f"10 kohm and 2 pF across it. The common mode is {low:.2f} to {high:.2f} V at the five "
+         f"sign-off corners, and lower at 1.98 V and 125 C."],
         ["EN", "in", "CMOS level. High runs the front end. Low turns every bias current off, "
          "clamps every bias line and VLOW to its rail and parks every quad gate at VDD."],
     ], widths=[20, 10, 70])
@@ -663,10 +665,6 @@ def min_max(values, unit):
     return f"{number(min(everything))} to {number(max(everything))} {unit}"
 
 
-def largest_at(values):
-    return max(values, key=lambda corner: max(values[corner]))
-
-
 PASSIVE_CROSSINGS = ("tt_high_rc", "tt_low_rc")
 
 
@@ -683,7 +681,23 @@ def supply_over_passives(crossings):
     return max(found.values[where]), where
 
 
-def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS):
+def powerdown_over_crossings(crossings, corners=CROSSING_CORNERS):
+    """Largest power-down current over the crossings, and its process, supply and temperature."""
+    values = read_values(Path(crossings) / "spec" / "values.csv")
+    found = values.get("powerdown_current")
+    if found is None:
+        raise DatasheetError(f"{crossings} holds no powerdown_current")
+    where = max(found.values, key=lambda corner: max(found.values[corner]))
+    with Path(corners).open("rb") as handle:
+        defined = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    if where not in defined:
+        raise DatasheetError(f"{corners} defines no crossing {where}")
+    corner = defined[where]
+    return max(found.values[where]), f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+
+
+def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS,
+          crossing_corners=CROSSING_CORNERS):
     rows, corners = read_config(config)
     if tuple(corners) != CORNERS:
         raise DatasheetError(f"{config} has corners {corners}, not {list(CORNERS)}")
@@ -700,6 +714,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS)
     items = read_pending(pending)
     supply_max, supply_where = supply_over_passives(crossings)
     supply_typical = values["supply_current"].values["tt"][0]
+    powerdown_max, powerdown_where = powerdown_over_crossings(crossings, crossing_corners)
 
     # every input read before any file is written
     grid = gain_grid(sweeps / "model")
@@ -777,8 +792,9 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS)
         *heading("Pins and interface"),
         pin_table(common_mode), "",
         paragraph(
-            f"The IF common mode runs from {min(common_mode):.2f} to {max(common_mode):.2f} V over",
-            "the corners (chain bench). A direct-coupled next stage therefore needs a PMOS input",
+            f"The IF common mode runs from {min(common_mode):.2f} to {max(common_mode):.2f} V at",
+            "the five sign-off corners (chain bench), and lower at 1.98 V and 125 C. A",
+            "direct-coupled next stage therefore needs a PMOS input",
             "pair, because an NMOS pair would be off at the low end, and AC coupling works as well.",
             "Every gain on this page is taken into 10 kohm and 2 pF across each pair, so the next",
             "stage must load the outputs no more than that. The Q output leads the I output by 90",
@@ -787,7 +803,8 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS)
         paragraph(
             "The front end works from 1.62 to 1.98 V and from -40 to 125 C. Every row below is",
             "held at the five corners of the sign-off configuration, where the passives follow",
-            "the transistors:"), "",
+            "the transistors. These corners never pair 1.98 V with 125 C, where the IF common mode",
+            "falls below the range given here and the power-down current rises above it:"), "",
         corner_table(), "",
         *heading("Electrical characteristics"),
         paragraph(
@@ -808,9 +825,10 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS)
             "passives, where it is set."), "",
         *heading("Power-down and start-up"),
         paragraph(
-            f"With EN low the supply current is leakage alone, {min_max(powerdown, 'uA')} over",
-            f"the corners and largest at {largest_at(powerdown)}, with LO2 still running (bias",
-            "bench). From a supply ramp, or from EN rising, every bias current settles within",
+            "With EN low and LO2 still running, the supply current is",
+            f"{min_max(powerdown, 'uA')} at the five corners (bias bench), {number(powerdown_max)} uA",
+            f"at {powerdown_where} (Crossings), and higher at 1.98 V and 125 C. From a supply",
+            "ramp, or from EN rising, every bias current settles within",
             f"2 % of its final value in {min_max(startup, 'us')} (bias bench)."), "",
         *heading("Conversion gain over temperature and supply"),
         f".. image:: {PLOTS['gain']}", "",
@@ -893,7 +911,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         if len(argv) > 3:
-            raise DatasheetError("usage: python3 -m purebandfront.datasheet [RUN [SWEEPS [DOC]]]; the supply over the passives comes from build/crossings")
+            raise DatasheetError("usage: python3 -m purebandfront.datasheet [RUN [SWEEPS [DOC]]]; the supply over the passives and the power-down current over the crossings come from build/crossings")
         run, sweeps, doc = [*argv, *["build/signoff/purebandfront", "build/datasheet", "doc"][len(argv):]]
         name = write(Path(run), Path(sweeps), Path(doc), crossings=Path(CROSSINGS))
         print(f"datasheet: {Path(doc) / 'datasheet.rst'} from {run} ({name})")

@@ -234,7 +234,7 @@ for the tools and runs `make test`. Longer runs are make targets:
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFP, RFN | in | pads; 500 fF per side of pad, ESD and package; matched off chip by a series capacitor per side and one floating Q 30 coil across the pins (100 ohm differential source) |
 | LO2P, LO2N | in | 3118.5 MHz differential square wave, 0.6 V peak to peak per side, 25 ps edges, from 100 ohm per side; AC-coupled and biased inside |
-| IFIP, IFIN, IFQP, IFQN | out | I and Q at the low IF, each pair loaded by 10 kohm and 2 pF across it; common mode 0.39 to 0.67 V over the five corners (chain bench in the run named under Results, lo_core from its drawing), so a direct-coupled next stage needs PMOS inputs (an NMOS pair would be off); AC coupling also works |
+| IFIP, IFIN, IFQP, IFQN | out | I and Q at the low IF, each pair loaded by 10 kohm and 2 pF across it; common mode 0.45 to 0.55 V at the five sign-off corners, and lower at 1.98 V and 125 C (chain bench in the run named under Results, lo_core from its drawing), so a direct-coupled next stage needs PMOS inputs (an NMOS pair would be off); AC coupling also works |
 | EN | in | CMOS level; high runs the front end, low turns every bias current off, clamps every bias line and VLOW to its rail, stops the first LO buffer stages and parks every quad gate at VDD |
 
 With EN high the Q output leads the I output by 90 degrees for RF above the LO.
