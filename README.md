@@ -262,10 +262,11 @@ schematic and sits beside the drawn core:
 
 ## CPU time
 
-`bash .ci/run` on a fresh clone of commit 610cea3 (CI=true, an empty HOME, 8 cores) took
-67 min 32 s of wall time, from its start and end times, while make crossings and the datasheet
-sweeps ran beside it for its first 55 minutes; its CPU time was not measured. The run of
-commit d91a6a9, with the machine to itself, took 29 min 51 s. The venv and the Python tests take
+`bash .ci/run` on a fresh clone of commit 1f5e7cf (CI=true, an empty HOME, 8 cores, the machine
+to itself) took 36 min 51 s of wall time and 218 CPU-minutes (12991 s user and 81 s system,
+from /usr/bin/time), over the project's CI budget of 170 CPU-minutes. The run of commit
+610cea3, the same circuits, took 67 min 32 s while make crossings and the datasheet sweeps ran
+beside it, and the run of commit d91a6a9, on the earlier bias core, 29 min 51 s. The venv and the Python tests take
 about 1 minute and signoff/lo_core.toml about 6 minutes (DRC, LVS, extraction, five lo runs on
 Magic's netlist of the drawing and the layout fault). The rest goes to
 signoff/purebandfront.toml: 25 chain runs, 60 irr draws, the lna, bias, vlow (with 40 draws)
