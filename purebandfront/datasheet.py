@@ -26,6 +26,7 @@ CONFIG = Path("signoff/purebandfront.toml")
 PENDING = Path("signoff/pending")
 CROSSINGS = Path("build/crossings")
 CROSSING_CORNERS = Path("benches/crossings_corners.toml")
+UNPAIRED = "1.98 V and 125 C"  # the range's pairing that none of the five corners holds
 FIELDS = ("row", "where", "value", "unit", "netlist")
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 TYPICAL = "tt"
@@ -641,7 +642,7 @@ def pin_table(common_mode):
          "from 100 ohm per side, 25 ps edges. AC-coupled and biased inside."],
         ["IFIP, IFIN, IFQP, IFQN", "out", f"I and Q at the low IF. Each pair is specified into "
          f"10 kohm and 2 pF across it. The common mode is {low:.2f} to {high:.2f} V at the five "
-         f"sign-off corners, and lower at 1.98 V and 125 C."],
+         f"sign-off corners, and lower at {UNPAIRED}."],
         ["EN", "in", "CMOS level. High runs the front end. Low turns every bias current off, "
          "clamps every bias line and VLOW to its rail and parks every quad gate at VDD."],
     ], widths=[20, 10, 70])
@@ -668,32 +669,37 @@ def min_max(values, unit):
 PASSIVE_CROSSINGS = ("tt_high_rc", "tt_low_rc")
 
 
-def supply_over_passives(crossings):
+def crossing_row(crossings, values, name):
+    """{corner: [values]} of one row of the crossings run."""
+    if name not in values:
+        raise DatasheetError(f"{crossings} holds no {name}")
+    return values[name].values
+
+
+def largest_at(values):
+    return max(values, key=lambda corner: max(values[corner]))
+
+
+def supply_over_passives(crossings, values):
     """Largest supply current at tt process, 1.8 V and 27 C over the passives' corners, and where."""
-    values = read_values(Path(crossings) / "spec" / "values.csv")
-    found = values.get("supply_current")
-    if found is None:
-        raise DatasheetError(f"{crossings} holds no supply_current")
-    missing = [corner for corner in PASSIVE_CROSSINGS if corner not in found.values]
+    found = crossing_row(crossings, values, "supply_current")
+    missing = [corner for corner in PASSIVE_CROSSINGS if corner not in found]
     if missing:
         raise DatasheetError(f"{crossings} has no supply_current at {', '.join(missing)}")
-    where = max(PASSIVE_CROSSINGS, key=lambda corner: max(found.values[corner]))
-    return max(found.values[where]), where
+    where = largest_at({corner: found[corner] for corner in PASSIVE_CROSSINGS})
+    return max(found[where]), where
 
 
-def powerdown_over_crossings(crossings, corners=CROSSING_CORNERS):
+def powerdown_over_crossings(crossings, values, corners=CROSSING_CORNERS):
     """Largest power-down current over the crossings, and its process, supply and temperature."""
-    values = read_values(Path(crossings) / "spec" / "values.csv")
-    found = values.get("powerdown_current")
-    if found is None:
-        raise DatasheetError(f"{crossings} holds no powerdown_current")
-    where = max(found.values, key=lambda corner: max(found.values[corner]))
+    found = crossing_row(crossings, values, "powerdown_current")
+    where = largest_at(found)
     with Path(corners).open("rb") as handle:
         defined = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
     if where not in defined:
         raise DatasheetError(f"{corners} defines no crossing {where}")
     corner = defined[where]
-    return max(found.values[where]), f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+    return max(found[where]), f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
 
 
 def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS,
@@ -712,9 +718,11 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS,
     models = model_figures(run, covered)
     table_lines, gain_spread = electrical(rows, values, run, covered)
     items = read_pending(pending)
-    supply_max, supply_where = supply_over_passives(crossings)
+    crossing_values = read_values(Path(crossings) / "spec" / "values.csv")
+    supply_max, supply_where = supply_over_passives(crossings, crossing_values)
     supply_typical = values["supply_current"].values["tt"][0]
-    powerdown_max, powerdown_where = powerdown_over_crossings(crossings, crossing_corners)
+    powerdown_max, powerdown_where = powerdown_over_crossings(crossings, crossing_values,
+                                                              crossing_corners)
 
     # every input read before any file is written
     grid = gain_grid(sweeps / "model")
@@ -793,7 +801,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS,
         pin_table(common_mode), "",
         paragraph(
             f"The IF common mode runs from {min(common_mode):.2f} to {max(common_mode):.2f} V at",
-            "the five sign-off corners (chain bench), and lower at 1.98 V and 125 C. A",
+            f"the five sign-off corners (chain bench), and lower at {UNPAIRED}. A",
             "direct-coupled next stage therefore needs a PMOS input",
             "pair, because an NMOS pair would be off at the low end, and AC coupling works as well.",
             "Every gain on this page is taken into 10 kohm and 2 pF across each pair, so the next",
@@ -827,7 +835,7 @@ def write(run, sweeps, doc, config=CONFIG, pending=PENDING, crossings=CROSSINGS,
         paragraph(
             "With EN low and LO2 still running, the supply current is",
             f"{min_max(powerdown, 'uA')} at the five corners (bias bench), {number(powerdown_max)} uA",
-            f"at {powerdown_where} (Crossings), and higher at 1.98 V and 125 C. From a supply",
+            f"at {powerdown_where} (Crossings), and higher at {UNPAIRED}. From a supply",
             "ramp, or from EN rising, every bias current settles within",
             f"2 % of its final value in {min_max(startup, 'us')} (bias bench)."), "",
         *heading("Conversion gain over temperature and supply"),

@@ -213,33 +213,34 @@ def test_supply_over_the_passives_from_the_crossings(case):
 
 
 def test_powerdown_names_the_largest_crossing_by_its_conditions(case):
-    text = " ".join(generate(case).split())
+    page = generate(case)
+    text = " ".join(page.split())
     assert ("the supply current is 0.00565 to 5.66 uA at the five corners (bias bench), 7.18 uA "
             "at ss, 1.98 V, -40 C (Crossings), and higher at 1.98 V and 125 C.") in text
     assert "leakage" not in text
-    assert table_row(generate(case), "Power-down current")[1] == (
+    assert table_row(page, "Power-down current")[1] == (
         "EN low, LO2 running, at the five corners")
 
 
-def test_crossings_without_powerdown_current_are_refused(case, tmp_path):
+def generate_with_crossings(case, tmp_path, lines):
+    """The datasheet from a crossings run that holds only the given values.csv lines."""
     crossings = tmp_path / "crossings"
     (crossings / "spec").mkdir(parents=True)
     (crossings / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\nsupply_current,tt_high_rc,21.19,mA,schematic\n"
-        "supply_current,tt_low_rc,27.45,mA,schematic\n")
+        "\n".join(["row,where,value,unit,netlist", *lines]) + "\n")
+    datasheet.write(case / "run", case / "sweeps", case / "doc",
+                    config=CASE / "config.toml", pending=CASE / "pending", crossings=crossings)
+
+
+def test_crossings_without_powerdown_current_are_refused(case, tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no powerdown_current"):
-        datasheet.write(case / "run", case / "sweeps", case / "doc",
-                        config=CASE / "config.toml", pending=CASE / "pending", crossings=crossings)
+        generate_with_crossings(case, tmp_path, ["supply_current,tt_high_rc,21.19,mA,schematic",
+                                                 "supply_current,tt_low_rc,27.45,mA,schematic"])
 
 
 def test_crossings_without_both_passive_corners_are_refused(case, tmp_path):
-    crossings = tmp_path / "crossings"
-    (crossings / "spec").mkdir(parents=True)
-    (crossings / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\nsupply_current,tt_high_rc,21.19,mA,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(case / "run", case / "sweeps", case / "doc",
-                        config=CASE / "config.toml", pending=CASE / "pending", crossings=crossings)
+        generate_with_crossings(case, tmp_path, ["supply_current,tt_high_rc,21.19,mA,schematic"])
 
 
 def test_common_mode_is_bounded_to_the_five_corners(case):
